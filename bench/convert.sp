@@ -1,0 +1,52 @@
+Conversion of eight DC taps
+
+.include ../spice/adc_analog.spice
+.include ../spice/sar_logic_cosim.spice
+
+* Supplies and reference
+vavdd avdd 0 {vdd}
+vdvdd dvdd 0 {dvdd}
+vref_pin vref_board 0 2.5
+rref vref_board vref 1
+cref vref 0 100n
+
+* Tap: eight levels from 5% to 95% of vref, one a conversion, each moved just after done,
+* in the next sampling phase, so no level moves while a bit is decided
+.param first_sample=0.4375u
+.param move={first_sample + 0.64u}
+vsource source 0 pwl(0 0.25 {move} 0.25 {move + 20n} 0.892857
++ {move + 1u} 0.892857 {move + 1.02u} 1.535714 {move + 2u} 1.535714 {move + 2.02u} 2.178571
++ {move + 3u} 2.178571 {move + 3.02u} 2.821429 {move + 4u} 2.821429 {move + 4.02u} 3.464286
++ {move + 5u} 3.464286 {move + 5.02u} 4.107143 {move + 6u} 4.107143 {move + 6.02u} 4.75)
+xtap_top source tap 0 rppd w=0.5e-6 l=39e-6 b=0 m=1
+xtap_bottom tap 0 0 rppd w=0.5e-6 l=39e-6 b=0 m=1
+
+* Pins: 16 MHz clock with 1 ns edges through 50 Ohm, reset released at 100 ns, start held high
+vclock clock_pin 0 pulse(0 {dvdd} 0 1n 1n 30.25n 62.5n)
+rclock clock_pin clk 50
+vreset reset_pin 0 pwl(0 0 100n 0 101n {dvdd})
+rreset reset_pin rst_n 50
+vstart start_pin 0 pwl(0 0 100n 0 101n {dvdd})
+rstart start_pin start 50
+vlow low 0 0
+
+* Controller and analog path
+xlogic dvdd 0 clk rst_n start low low low low low low low low low low low low cmp sample strobe
++ dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 pd
++ code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 done cmp_raw sar_logic
+xana avdd dvdd 0 vref tap sample strobe dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 pd cmp adc_analog
+
+.options method=gear reltol=1e-4
+.save v(source) v(sample) v(done) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+.tran 0.2n {first_sample + 7.75u}
+
+.control
+set num_threads=1
+run
+rusage totcputime
+let tap = v(source) * 0.5
+set wr_singlescale
+set wr_vecnames
+wrdata convert.txt tap sample done code9 code8 code7 code6 code5 code4 code3 code2 code1 code0
+.endc
+.end

@@ -1,0 +1,63 @@
+Driver open-loop gain against output level
+.lib cornerMOShv.lib mos_tt
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include ../build/netlist/driver.spice
+.include ../build/netlist/tgate.spice
+.include ../build/netlist/cdac.spice
+.include ../build/netlist/dacdrv.spice
+.include ../build/netlist/lvlshift.spice
+.include ../build/netlist/refdiv.spice
+.include ../build/netlist/bias.spice
+.param vdd=3.3 dvdd=1.2
+
+* Supply the rails and the reference pin
+vavdd avdd 0 {vdd}
+vdvdd dvdd 0 {dvdd}
+vvss vss 0 0
+vvref vref_src 0 2.5
+rvref vref_src vref 1
+cvref vref 0 100n
+xref vref vcm vss refdiv
+
+* Bias the driver, with a diode standing for the comparator on ib_cmp
+vpd pd 0 0
+xbias avdd vss pd ib ib_cmp bias
+xcmpload ib_cmp ib_cmp avdd avdd sg13_hv_pmos w=10u l=1u ng=1 m=1
+
+* Drive the tap through 20k over 20k of rppd (10 kOhm Thevenin, tap = mon/2)
+vmon mon 0 dc 2.5
+xrs1 mon s1 vss rppd w=1e-6 l=38e-6 m=1 b=0
+xrs2 s1 vin vss rppd w=1e-6 l=38e-6 m=1 b=0
+xrs3 vin s2 vss rppd w=1e-6 l=38e-6 m=1 b=0
+xrs4 s2 vss vss rppd w=1e-6 l=38e-6 m=1 b=0
+
+xdrv avdd vss vin vcm out ib pd driver
+
+* Hold the switch on and the DAC at the sampling code (bot9 low)
+xshift dvdd on on_b dvdd avdd vss lvlshift
+xsw out top on on_b avdd vss tgate
+xd9 avdd bot9 vref vss dacdrv
+xd8 vss bot8 vref vss dacdrv
+xd7 vss bot7 vref vss dacdrv
+xd6 vss bot6 vref vss dacdrv
+xd5 vss bot5 vref vss dacdrv
+xd4 vss bot4 vref vss dacdrv
+xd3 vss bot3 vref vss dacdrv
+xd2 vss bot2 vref vss dacdrv
+xd1 vss bot1 vref vss dacdrv
+xd0 vss bot0 vref vss dacdrv
+xdd vss dummy vref vss dacdrv
+xdac top bot9 bot8 bot7 bot6 bot5 bot4 bot3 bot2 bot1 bot0 dummy cdac
+
+* Tighten the tolerances, because the input pair moves by microvolts per step
+.options reltol=1e-7 vntol=1e-10 abstol=1e-15
+.control
+set num_threads=1
+set wr_singlescale
+save v(out) v(xdrv.inn) v(vcm)
+dc vmon 0.1 4.9 0.01
+wrdata gain.txt v(out) v(xdrv.inn) v(vcm)
+.endc
+.end

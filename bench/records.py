@@ -1,0 +1,94 @@
+"""Waveform records written by ngspice's wrdata."""
+
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+
+class RecordError(Exception):
+    """A record that is missing, garbled or does not hold what a measurement needs."""
+
+
+def read(path):
+    """Columns of a wrdata file written with wr_vecnames and wr_singlescale, by name."""
+    path = Path(path)
+    if not path.is_file():
+        raise RecordError(f"{path} is missing")
+    lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise RecordError(f"{path} holds fewer than two samples")
+    names, rows = lines[0], lines[1:]
+    if any(len(row) != len(names) for row in rows):
+        raise RecordError(f"{path}: a row has other than {len(names)} columns")
+    try:
+        table = np.array(rows, dtype=float)
+    except ValueError as error:
+        raise RecordError(f"{path}: {error}") from None
+    if not np.all(np.isfinite(table)):
+        raise RecordError(f"{path} holds a value that is not a number")
+    if np.any(np.diff(table[:, 0]) < 0):
+        raise RecordError(f"{path}: time runs backwards")
+    names = [re.sub(r"^v\((.*)\)$", r"\1", name.lower()) for name in names]
+    return {name: table[:, index] for index, name in enumerate(names)}
+
+
+def column(record, name):
+    try:
+        return record[name.lower()]
+    except KeyError:
+        raise RecordError(f"the record has no column {name}; it has {', '.join(record)}") from None
+
+
+def crossings(time, values, level, rising=True):
+    """Times at which values cross level in the given direction, interpolated."""
+    above = values > level
+    steps = np.flatnonzero(above[1:] & ~above[:-1]) if rising else np.flatnonzero(~above[1:] & above[:-1])
+    start, end = values[steps], values[steps + 1]
+    return time[steps] + (level - start) / (end - start) * (time[steps + 1] - time[steps])
+
+
+def value_at(time, values, instant):
+    if instant < time[0] or instant > time[-1]:
+        raise RecordError(f"{instant:.4g} s lies outside the record")
+    return float(np.interp(instant, time, values))
+
+
+def environment_number(name):
+    text = os.environ.get(name)
+    if text is None:
+        raise RecordError(f"{name} is not set")
+    try:
+        return float(text)
+    except ValueError:
+        raise RecordError(f"{name} = {text!r} is not a number") from None
+
+
+def run(main):
+    """Call main, and turn a RecordError into a message and exit code 1."""
+    try:
+        main()
+    except RecordError as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
+def settled_at(time, values, final, band, since):
+    """The time after since at which values last entered final +- band, or None if they end outside it."""
+    window = time >= since
+    outside = np.flatnonzero(np.abs(values[window] - final) > band)
+    if not len(outside):
+        return since
+    last = outside[-1]
+    if last == np.count_nonzero(window) - 1:
+        return None
+    return float(time[window][last + 1])
+
+
+def average(time, values, start, end):
+    window = (time >= start) & (time <= end)
+    if np.count_nonzero(window) < 2:
+        raise RecordError(f"the window {start * 1e6:.3g} to {end * 1e6:.3g} us holds fewer than two samples")
+    return float(np.trapezoid(values[window], time[window]) / (time[window][-1] - time[window][0]))

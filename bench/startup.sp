@@ -1,0 +1,46 @@
+Bias start-up after a supply ramp and after power-down
+
+.include ../spice/adc_analog.spice
+
+* Supplies and reference
+vavdd avdd 0 pwl(0 0 2u {vdd})
+vdvdd dvdd 0 {dvdd}
+vref_pin vref_board 0 2.5
+rref vref_board vref 1
+cref vref 0 100n
+
+* Tap at mid-range through the 10 kOhm divider
+vsource source 0 2.5
+xtap_top source tap 0 rppd w=0.5e-6 l=39e-6 b=0 m=1
+xtap_bottom tap 0 0 rppd w=0.5e-6 l=39e-6 b=0 m=1
+
+* Controller levels through kit buffers: sampling code, switch closed, comparator idle
+vhigh high 0 {dvdd}
+vpd pd_pin 0 pwl(0 0 20u 0 20.001u {dvdd} 25u {dvdd} 25.001u 0)
+rpd pd_pin pd_in 50
+xbuf_sample high sample dvdd 0 sg13g2_buf_1
+xbuf_strobe 0 strobe dvdd 0 sg13g2_buf_1
+xbuf_msb high dac9 dvdd 0 sg13g2_buf_1
+xbuf_low 0 dac_low dvdd 0 sg13g2_buf_1
+xbuf_pd pd_in pd dvdd 0 sg13g2_buf_1
+
+* Converter analog path
+xana avdd dvdd 0 vref tap sample strobe dac9 dac_low dac_low dac_low dac_low dac_low dac_low dac_low dac_low dac_low pd cmp adc_analog
+xload_cmp cmp cmp_logic dvdd 0 sg13g2_buf_1
+
+.options method=gear reltol=1e-4
+.save v(avdd) i(vavdd) v(pd) v(xana.out)
+.tran 5n 45u
+
+.control
+set num_threads=1
+run
+let supply = v(avdd)
+let iavdd = -i(vavdd)
+let out = v(xana.out)
+let pd = v(pd)
+set wr_singlescale
+set wr_vecnames
+wrdata startup.txt supply iavdd pd out
+.endc
+.end

@@ -1,0 +1,59 @@
+#!/usr/bin/env python3
+"""Start-up and wake-up times of the startup bench."""
+
+import argparse
+import os
+from pathlib import Path
+
+import records
+
+CURRENT_BAND = 0.05  # of the settled supply current
+OUTPUT_BAND = 2.5 / 1024  # one LSB at the driver output
+FINAL_WINDOW = 2e-6
+NEVER = 1000.0  # printed for a bias that never starts, so the row fails rather than the bench
+
+
+def start_time(time, current, since, until):
+    """Time from since until the supply current last enters its band, judged against its mean before until."""
+    final = records.average(time, current, until - FINAL_WINDOW, until)
+    idle = records.average(time, current, since - 0.2e-6, since) if since - 0.2e-6 >= time[0] else 0.0
+    if final <= 10 * abs(idle) or final <= 0:
+        return NEVER, final
+    window = time <= until
+    settled = records.settled_at(time[window], current[window], final, CURRENT_BAND * final, since)
+    return (NEVER if settled is None else (settled - since) * 1e6), final
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("record", nargs="?", help="wrdata file (default: $SIGNOFF_DIR/startup.txt)")
+    parser.add_argument("--dvdd", type=float, help="logic supply (default: $SIGNOFF_DVDD)")
+    args = parser.parse_args()
+    path = Path(args.record or Path(os.environ.get("SIGNOFF_DIR", ".")) / "startup.txt")
+    dvdd = args.dvdd if args.dvdd is not None else records.environment_number("SIGNOFF_DVDD")
+
+    record = records.read(path)
+    time, avdd, current, pd, out = (records.column(record, name) for name in ("time", "supply", "iavdd", "pd", "out"))
+    supply = avdd.max()
+    ramp = records.crossings(time, avdd, 0.9 * supply)
+    pd_rise = records.crossings(time, pd, dvdd / 2)
+    pd_fall = records.crossings(time, pd, dvdd / 2, rising=False)
+    if len(ramp) != 1 or len(pd_rise) != 1 or len(pd_fall) != 1 or not ramp[0] < pd_rise[0] < pd_fall[0]:
+        raise records.RecordError("the record needs one supply ramp, then one power-down pulse")
+
+    after_ramp, running = start_time(time, current, ramp[0], pd_rise[0])
+    after_pd, _ = start_time(time, current, pd_fall[0], time[-1])
+    asleep = records.average(time, current, pd_rise[0] + 1e-6, pd_fall[0])
+    final_out = records.average(time, out, time[-1] - FINAL_WINDOW, time[-1])
+    woken = records.settled_at(time, out, final_out, OUTPUT_BAND, pd_fall[0])
+
+    print(f"start_ramp_us = {after_ramp:.4g}")
+    print(f"start_pd_us = {after_pd:.4g}")
+    print(f"start_us = {max(after_ramp, after_pd):.4g}")
+    print(f"wake_us = {NEVER if woken is None else (woken - pd_fall[0]) * 1e6:.4g}")
+    print(f"running_ua = {running * 1e6:.4g}")
+    print(f"powerdown_ua = {asleep * 1e6:.4g}")
+
+
+if __name__ == "__main__":
+    records.run(main)

@@ -1,0 +1,121 @@
+Design review
+=============
+
+The plan of the converter was reviewed before design work started, by reviewers who had
+no part in it and worked concrete cases by hand. A second review of the plan added three
+cases (S1 to S3). Each finding is listed with its failing case, its severity, the fix that
+the design carries, the bench or run that covers it, and where that stands now. No limit of
+the specification was eased for any of them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 16 16
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 1
+     - The model leaves out the sampling switch. A switch sized for 300 Ohm injects about
+       +30 to +109 fC at a tap of 0.125 V and -24 to -71 fC at 2.375 V into 6 pF, which moves
+       the transistor codes by +2 to +3.5 and -1.7 to -2.3 LSB at the two ends. No constant
+       in the model matches both ends within 1 LSB.
+     - high
+     - The model takes the sampled top-plate value against the tap from a simulation of
+       driver, switch and DAC through one sample-to-hold edge at nine levels, at each corner
+       and sample.
+     - row model_agreement (bench agree)
+     - open: the model and the agree bench are not built yet (pending).
+   * - 2
+     - The same switch charge bends the transfer by about 1.4 LSB between the end taps and
+       the middle ones at tt, and rounding takes up to 1 LSB more, so the 2 LSB row has no
+       margin.
+     - medium
+     - Switch sized for Ron of at most 1 kOhm (849 Ohm worst at ss, -40 C, 2.7 V), so its
+       channel charge is about a third of the 300 Ohm switch's. INL budget split between
+       rounding, switch charge, driver gain and DAC mismatch.
+     - row conversion at every corner
+     - STATUS_CONVERSION
+   * - 3
+     - The driver's gain was budgeted at mid-range, but the row binds at out = 0.1 and 2.4 V.
+       At 0.1 V and 125 C the output NMOS gives at most about 22 dB, so a driver with 72 dB at
+       mid-range has about 57 dB there, against 66 dB.
+     - high
+     - At least 70 dB at out = 0.1 and 2.4 V with avdd 2.7 V at every corner, with at least
+       50 dB from the first stage.
+     - row driver_gain at every corner
+     - STATUS_GAIN
+   * - 4
+     - The settling budget used 70 ns of slew where 2 V at 25 V/us takes 80 ns, and a single
+       pole. At the 55 degree floor the loop settles in 269 ns against 250 ns, and the DAC is
+       7.1 pF at the slow corners.
+     - medium
+     - Slew at least 40 V/us, unity-gain frequency at least 20 MHz, driver budget 500 uA.
+     - row driver_settling at every corner, on the extracted driver once drawn
+     - STATUS_SETTLE
+   * - 5
+     - The level shifter was sized at ss, -40 C and 2.7 V only. With avdd 3.6 V and dvdd
+       1.08 V the cross-coupled PMOS is 1.6 to 2.2 times stronger against the same weak NMOS,
+       and a shifter with less margin never flips, which stops the converter.
+     - high
+     - Shifter sized at ss and sf, -40 C, avdd 3.6 V, dvdd 1.08 V. The comparator row, whose
+       strobe passes through a shifter, runs at avdd 2.7 and 3.6 V at every corner.
+     - row comparator_resolve at ss_cold with avdd 3.6 V; make crossings
+     - STATUS_SHIFTER
+   * - 6
+     - In test mode the forced code was applied on the edge that opens the sampling switch.
+       With separate level shifters nothing orders the two, and 0.5 ns of overlap leaks about
+       59 LSB of DAC step through the switch.
+     - high
+     - No DAC bit changes on the edge where sample falls. The forced code is applied from
+       cycle 7.
+     - the controller's self-checking bench, on every conversion; row test_mode_edges
+     - STATUS_TESTMODE_ORDER
+   * - 7
+     - In test mode the held top plate is out_s - D vref/1024 + vcm, so forced code 51 with
+       the tap at 95% puts it at -1.0 V, which forward-biases the switch junctions.
+     - medium
+     - The tap must stay within 1.1 V of the forced edge. The datasheet states this window,
+       the testmode bench stays inside it, and reset and power-down leave sample high with
+       D = 512.
+     - testmode bench; reset and power-down checks in the controller's bench
+     - STATUS_WINDOW
+   * - 8
+     - Against the literal ideal edges, a 5% top-plate parasitic puts code 128's flip 18 LSB
+       away, so the stretch row could never pass as first written.
+     - medium
+     - The edge error is measured against the line through the converter's own end points,
+       found in the same run.
+     - row test_mode_edges
+     - STATUS_EDGES
+   * - S1
+     - No bench resolves a small input straight after a large one. At a tap of 1.874 V bit 9
+       leaves -624 mV on the comparator and bit 8 then +1 mV. If 10 mV of the old overdrive
+       remains, bit 8 is decided wrongly and inputs across 4 LSB all give code 768, while
+       every row still passes.
+     - high
+     - The comparator bench also strobes 0.6 V of the opposite sign and then 1.2 mV, 12 ns
+       before the measured strobe, for both signs (figure recover_ns, the project's row
+       comparator_recovery, 30 ns).
+     - row comparator_recovery at every corner and both supplies
+     - STATUS_RECOVERY
+   * - S2
+     - After power-down, with start held high, the controller raises done 1 us after pd falls,
+       long before the bias and the driver have settled, so the first conversions give wrong
+       codes.
+     - medium
+     - The datasheet states how long start must stay low after pd falls. The startup bench
+       measures the time from pd falling to a driver output settled within 1 LSB (figure
+       wake_us).
+     - startup bench, figure wake_us
+     - STATUS_WAKE
+   * - S3
+     - Untrimmed offset and gain are never reported, though the top-plate parasitic alone can
+       put the code at a tap of 2.375 V about 23 LSB high.
+     - medium
+     - The convert bench also reports offset_lsb and gain_error_pct, without a limit, and the
+       datasheet lists them.
+     - convert bench at every corner
+     - STATUS_OFFSET

@@ -1,0 +1,430 @@
+// SAR controller testbench
+
+`timescale 1ns/1ps
+
+module tb_sar_ctrl;
+
+    localparam real PERIOD = 62.5;
+    localparam real VREF = 2.5;
+    localparam real VCM = 1.25;
+    localparam real LSB = VREF / 1024.0;
+    localparam real RESOLVE = 20.0;
+    localparam real EDGE_WINDOW = 1.0;
+    localparam int MID_CODE = 512;
+
+    logic       clk = 1'b0;
+    logic       rst_n = 1'b1;
+    logic       start = 1'b0;
+    logic       pd = 1'b0;
+    logic       test_mode = 1'b0;
+    logic [9:0] test_code = 10'd0;
+    logic       cmp = 1'b0;
+    logic       sample;
+    logic       strobe;
+    logic [9:0] dac;
+    logic       pd_out;
+    logic [9:0] code;
+    logic       done;
+    logic       cmp_raw;
+
+    sar_ctrl dut (
+        .clk, .rst_n, .start, .pd, .test_mode, .test_code, .cmp,
+        .sample, .strobe, .dac, .pd_out, .code, .done, .cmp_raw
+    );
+
+    int passed = 0;
+    int failed = 0;
+
+    task automatic check(input bit ok, input string what);
+        if (ok) begin
+            passed++;
+        end else begin
+            failed++;
+            if (failed <= 30)
+                $display("FAIL at %0.3f ns: %s", $realtime, what);
+        end
+    endtask
+
+    // Clock with falling edges at multiples of the period
+    always #(PERIOD / 2.0) clk = ~clk;
+
+    function automatic real phase_of(input realtime now);
+        return now - PERIOD * $floor(now / PERIOD);
+    endfunction
+
+    // Behavioural analog path
+    real out_s = VCM;
+    real held = VCM;
+    real top;
+
+    always @(out_s or sample)
+        if (sample === 1'b1)
+            held = out_s;
+
+    always @(posedge strobe) begin
+        top = held - $itor(dac) * LSB + VCM;
+        #(RESOLVE) cmp = (top > VCM);
+    end
+
+    // Reference search and expected result of one conversion
+    function automatic int reference_code(input real level);
+        int result = 0;
+        for (int bit_index = 9; bit_index >= 0; bit_index--)
+            if (level > $itor(result | (1 << bit_index)) * LSB)
+                result |= 1 << bit_index;
+        return 1023 - result;
+    endfunction
+
+    function automatic int reference_trial(input real level, input int step);
+        int result = 0;
+        for (int bit_index = 9; bit_index > 9 - step; bit_index--)
+            if (level > $itor(result | (1 << bit_index)) * LSB)
+                result |= 1 << bit_index;
+        return result | (1 << (9 - step));
+    endfunction
+
+    function automatic int forced_dac(input int forced_code);
+        return (forced_code == 0) ? 1023 : 1024 - forced_code;
+    endfunction
+
+    // Conversion record, opened where the switch opens
+    bit        record_open = 1'b0;
+    real       record_level;
+    bit        record_test;
+    int        record_code;
+    int        record_strobes;
+    int        record_trials[10];
+    int        conversions = 0;
+    int        sample_falls = 0;
+    int        done_pulses = 0;
+    bit        aborting = 1'b0;
+    realtime   t_sample_fall = -1.0e9;
+    realtime   t_sample_rise = -1.0e9;
+    realtime   t_dac_change = -1.0e9;
+    realtime   t_done_rise = -1.0e9;
+    realtime   t_last_done = -1.0e9;
+    bit        back_to_back = 1'b0;
+
+    always @(negedge sample) begin
+        if (sample === 1'b0) begin
+            t_sample_fall = $realtime;
+            sample_falls++;
+            check($realtime - t_dac_change >= 20.0,
+                  $sformatf("DAC moved %0.3f ns before sample fell", $realtime - t_dac_change));
+            check(phase_of($realtime) >= PERIOD / 2.0 && phase_of($realtime) < PERIOD / 2.0 + EDGE_WINDOW,
+                  "sample fell away from a rising clock edge");
+            record_open = 1'b1;
+            record_level = held;
+            record_test = test_mode;
+            record_code = test_code;
+            record_strobes = 0;
+        end
+    end
+
+    always @(posedge sample)
+        t_sample_rise = $realtime;
+
+    always @(dac) begin
+        t_dac_change = $realtime;
+        check($realtime - t_sample_fall >= 20.0,
+              $sformatf("DAC moved %0.3f ns after sample fell", $realtime - t_sample_fall));
+    end
+
+    // Sampling code and strobe placement. Look 2 ns after each clock edge, because
+    // sample and dac move in the same time step and their event order is not defined.
+    always @(clk) begin
+        #2;
+        if (sample === 1'b1)
+            check(dac === 10'(MID_CODE), $sformatf("DAC at %0d while sampling", dac));
+    end
+
+    bit strobe_high = 1'b0;
+
+    always @(posedge strobe) begin
+        strobe_high = (strobe === 1'b1);
+        check(sample === 1'b0, "strobe while sampling");
+        check(phase_of($realtime) < EDGE_WINDOW, "strobe rose away from a falling clock edge");
+        if (record_open && record_strobes < 10)
+            record_trials[record_strobes] = dac;
+        record_strobes++;
+    end
+
+    always @(negedge strobe) begin
+        if (!aborting && strobe_high)
+            check(phase_of($realtime) >= PERIOD / 2.0 && phase_of($realtime) < PERIOD / 2.0 + EDGE_WINDOW,
+                  "strobe fell away from a rising clock edge");
+        strobe_high = 1'b0;
+    end
+
+    // Done pulse, result and trials
+    always @(posedge done) begin
+        t_done_rise = $realtime;
+        done_pulses++;
+        #0.5;
+        check(record_open, "done without a conversion");
+        check(t_sample_rise == t_done_rise, "done and sample rise on different edges");
+        check(t_done_rise - t_sample_fall == 10.0 * PERIOD, "switch not open for exactly 10 cycles");
+        if (back_to_back && t_last_done > 0.0)
+            check(t_done_rise - t_last_done == 16.0 * PERIOD, "back-to-back conversions not 1 us apart");
+        t_last_done = t_done_rise;
+        if (record_open) begin
+            conversions++;
+            check(record_strobes == 10, $sformatf("%0d strobes in one conversion", record_strobes));
+            if (record_test) begin
+                check(code === 10'(record_code), $sformatf("test mode code %0d, forced %0d", code, record_code));
+                check(cmp_raw === (record_level > $itor(forced_dac(record_code)) * LSB),
+                      $sformatf("cmp_raw %b for forced code %0d", cmp_raw, record_code));
+                check(record_trials[0] == MID_CODE, "test mode first trial is not the sampling code");
+                for (int step = 1; step < 10; step++)
+                    check(record_trials[step] == forced_dac(record_code),
+                          $sformatf("test mode DAC %0d in step %0d, expected %0d",
+                                    record_trials[step], step, forced_dac(record_code)));
+            end else begin
+                check(code === 10'(reference_code(record_level)),
+                      $sformatf("code %0d, expected %0d at %0.6f V", code, reference_code(record_level), record_level));
+                check(cmp_raw === 1'b0, "cmp_raw set in normal mode");
+                for (int step = 0; step < 10; step++)
+                    check(record_trials[step] == reference_trial(record_level, step),
+                          $sformatf("trial %0d is %0d, expected %0d", step, record_trials[step],
+                                    reference_trial(record_level, step)));
+            end
+        end
+        record_open = 1'b0;
+    end
+
+    always @(negedge done)
+        if (!aborting && t_done_rise >= 0.0)
+            check($realtime - t_done_rise == PERIOD, "done not high for exactly one cycle");
+
+    // Stimulus helpers
+    task automatic at_falling_edge;
+        @(negedge clk);
+        #1;
+    endtask
+
+    task automatic convert_once(input real level);
+        out_s = level;
+        at_falling_edge();
+        start = 1'b1;
+        at_falling_edge();
+        start = 1'b0;
+        @(posedge done);
+        repeat (3) at_falling_edge();
+    endtask
+
+    // Drop start during the running conversion, so that it is the last one
+    task automatic finish_run;
+        @(negedge sample);
+        #1 start = 1'b0;
+        @(posedge done);
+    endtask
+
+    task automatic check_cleared(input string state);
+        check(sample === 1'b1, {state, ": sample not high"});
+        check(dac === 10'(MID_CODE), {state, ": DAC not at the sampling code"});
+        check(strobe === 1'b0, {state, ": strobe not low"});
+        check(done === 1'b0, {state, ": done not low"});
+        check(code === 10'd0, {state, ": code not cleared"});
+        check(cmp_raw === 1'b0, {state, ": cmp_raw not cleared"});
+        check(pd_out === pd, {state, ": pd_out does not follow pd"});
+    endtask
+
+    task automatic check_quiet(input int cycles, input string state);
+        int falls_before = sample_falls;
+        int dones_before = done_pulses;
+        repeat (cycles) begin
+            at_falling_edge();
+            check(sample === 1'b1 && dac === 10'(MID_CODE) && strobe === 1'b0,
+                  {state, ": not parked at the sampling code"});
+        end
+        check(sample_falls == falls_before, {state, ": a conversion ran"});
+        check(done_pulses == dones_before, {state, ": done pulsed"});
+    endtask
+
+    real levels[$];
+    int expected_conversions = 0;
+    int first_codes[] = '{0, 1, 2, 3, 254, 255, 256, 257, 258, 510, 511, 512, 513,
+                          766, 767, 768, 769, 770, 1020, 1021, 1022, 1023};
+    int forced_codes[] = '{0, 1, 2, 51, 128, 255, 256, 511, 512, 768, 973, 1022, 1023};
+    int seed = 7;
+    realtime t_start_edge;
+
+    initial begin
+        // Reset from power-up
+        $display("reset from power-up");
+        #0.5 rst_n = 1'b0;
+        #1;
+        check_cleared("reset");
+        repeat (4) at_falling_edge();
+        check_cleared("reset held");
+        rst_n = 1'b1;
+        check_quiet(8, "idle after reset");
+
+        // Start latency
+        $display("start latency");
+        out_s = 1.0;
+        at_falling_edge();
+        start = 1'b1;
+        @(posedge clk);
+        t_start_edge = $realtime;
+        #1 start = 1'b0;
+        @(negedge sample);
+        check($realtime - t_start_edge == 6.0 * PERIOD, "switch did not open 6 cycles after start");
+        @(posedge done);
+        expected_conversions++;
+        check_quiet(20, "idle after one conversion");
+
+        // Single conversions near the ends and the major carries
+        $display("single conversions at %0d codes", first_codes.size());
+        foreach (first_codes[i]) begin
+            convert_once((1023 - first_codes[i] + 0.5) * LSB);
+            expected_conversions++;
+        end
+
+        // Out of range and exact thresholds
+        $display("out of range and exact thresholds");
+        convert_once(VREF + 0.1);
+        convert_once(-0.1);
+        convert_once(VCM);
+        convert_once(LSB * 100.0);
+        expected_conversions += 4;
+
+        // Every code back to back, then seeded random levels
+        $display("back-to-back sweep of every code");
+        for (int target = 0; target < 1024; target++)
+            levels.push_back((1023 - target + 0.5) * LSB);
+        for (int i = 0; i < 200; i++)
+            levels.push_back($itor($urandom(seed) % 100000) / 100000.0 * VREF);
+        seed = 0;
+        out_s = levels.pop_front();
+        back_to_back = 1'b1;
+        t_last_done = -1.0e9;
+        at_falling_edge();
+        start = 1'b1;
+        while (levels.size() > 0) begin
+            @(posedge done);
+            #1 out_s = levels.pop_front();
+            expected_conversions++;
+        end
+        finish_run();
+        expected_conversions++;
+        back_to_back = 1'b0;
+        check_quiet(20, "idle after back-to-back run");
+
+        // Test mode, both sides of each forced edge
+        $display("test mode at %0d forced codes", forced_codes.size());
+        test_mode = 1'b1;
+        foreach (forced_codes[i]) begin
+            test_code = forced_codes[i];
+            convert_once((forced_dac(forced_codes[i]) + 0.3) * LSB);
+            convert_once((forced_dac(forced_codes[i]) - 0.3) * LSB);
+            expected_conversions += 2;
+        end
+
+        // Test mode back to back, the code changed during sampling
+        $display("test mode back to back");
+        back_to_back = 1'b1;
+        t_last_done = -1.0e9;
+        test_code = 10'd300;
+        out_s = (forced_dac(300) + 0.2) * LSB;
+        at_falling_edge();
+        start = 1'b1;
+        for (int i = 0; i < 8; i++) begin
+            @(posedge done);
+            expected_conversions++;
+            #1;
+            test_code = 10'(300 + 37 * i);
+            out_s = (forced_dac(300 + 37 * i) + ((i % 2 == 0) ? -0.2 : 0.2)) * LSB;
+        end
+        finish_run();
+        expected_conversions++;
+        back_to_back = 1'b0;
+        repeat (3) at_falling_edge();
+        check(cmp_raw === 1'b1 || cmp_raw === 1'b0, "cmp_raw unknown after test mode");
+
+        // Back to normal mode, cmp_raw cleared
+        $display("normal mode after test mode");
+        test_mode = 1'b0;
+        test_code = 10'd0;
+        convert_once(0.8);
+        expected_conversions++;
+        check(cmp_raw === 1'b0, "cmp_raw not cleared by a normal conversion");
+
+        // Reset in the middle of a conversion, while the strobe is high
+        $display("reset in the middle of a conversion");
+        out_s = 1.7;
+        at_falling_edge();
+        start = 1'b1;
+        @(negedge sample);
+        repeat (3) @(posedge strobe);
+        #5;
+        aborting = 1'b1;
+        rst_n = 1'b0;
+        #1;
+        record_open = 1'b0;
+        check_cleared("reset in a conversion");
+        aborting = 1'b0;
+        check_quiet(5, "reset held with start high");
+        at_falling_edge();
+        rst_n = 1'b1;
+        repeat (2) begin
+            @(posedge done);
+            expected_conversions++;
+        end
+        finish_run();
+        expected_conversions++;
+        repeat (20) at_falling_edge();
+
+        // Power-down in the middle of a conversion in test mode
+        $display("power-down in the middle of a conversion");
+        test_mode = 1'b1;
+        test_code = 10'd700;
+        out_s = (forced_dac(700) + 0.4) * LSB;
+        at_falling_edge();
+        start = 1'b1;
+        @(negedge sample);
+        repeat (8) at_falling_edge();
+        #7;
+        aborting = 1'b1;
+        pd = 1'b1;
+        #1;
+        record_open = 1'b0;
+        check_cleared("power-down in a conversion");
+        aborting = 1'b0;
+        check_quiet(40, "power-down with start high");
+        check(pd_out === 1'b1, "pd_out low during power-down");
+        at_falling_edge();
+        pd = 1'b0;
+        #1 check(pd_out === 1'b0, "pd_out high after power-down");
+        @(posedge done);
+        expected_conversions++;
+        finish_run();
+        expected_conversions++;
+        test_mode = 1'b0;
+        repeat (3) at_falling_edge();
+
+        // Convert again after power-down
+        $display("normal conversions after power-down");
+        convert_once(0.3);
+        convert_once(2.2);
+        expected_conversions += 2;
+
+        // Summary
+        check(conversions == expected_conversions,
+              $sformatf("%0d conversions checked, %0d expected", conversions, expected_conversions));
+        check(sample_falls >= conversions, "fewer switch openings than conversions");
+        $display("%0d conversions checked, the DAC held on every sample fall (%0d)", conversions, sample_falls);
+        $display("%0d passed, %0d failed", passed, failed);
+        if (failed != 0)
+            $fatal(1, "sar_ctrl testbench failed");
+        $finish;
+    end
+
+    // Stop a hung run
+    initial begin
+        #(4.0e6);
+        $display("%0d passed, %0d failed", passed, failed + 1);
+        $fatal(1, "sar_ctrl testbench timed out");
+    end
+
+endmodule

@@ -1,0 +1,39 @@
+#!/usr/bin/env bash
+# Project tests: measurement code and logic
+set -uo pipefail
+cd "$(dirname "$0")/.."
+python=${PYTHON:-python3}
+passed=0 failed=0 misses=0
+
+# Run the measurement tests
+echo "tests: measurement code"
+$python -m unittest discover -s tests -p 'test_*.py' -v 2>&1 | tee build/unittest.log
+ran=$(sed -n 's/^Ran \([0-9]*\) tests\{0,1\}.*/\1/p' build/unittest.log | tail -n 1)
+bad=$(grep -Eo '(failures|errors|unexpected successes)=[0-9]+' build/unittest.log | awk -F= '{sum += $2} END {print sum + 0}')
+expected=$(grep -Eo 'expected failures=[0-9]+' build/unittest.log | awk -F= '{sum += $2} END {print sum + 0}')
+if [ -z "$ran" ]; then
+  echo "tests: the measurement tests did not run" >&2
+  failed=$((failed + 1))
+else
+  passed=$((passed + ran - bad - expected)) failed=$((failed + bad)) misses=$((misses + expected))
+fi
+
+# Run the logic benches
+echo "tests: logic"
+if bash tests/logic/run.sh 2>&1 | tee build/logic_tests.log; then
+  logic_failed=0
+else
+  logic_failed=1
+fi
+counts=$(grep -E '^[a-z_ ]*:? *[0-9]+ passed, [0-9]+ failed' build/logic_tests.log | sed -E 's/.*[^0-9]?([0-9]+) passed, ([0-9]+) failed.*/\1 \2/')
+if [ -z "$counts" ]; then
+  echo "tests: the logic benches printed no count" >&2
+  failed=$((failed + 1))
+else
+  while read -r good wrong; do passed=$((passed + good)) failed=$((failed + wrong)); done <<< "$counts"
+  [ "$logic_failed" = 0 ] || [ "$(echo "$counts" | awk '{sum += $2} END {print sum + 0}')" -gt 0 ] || failed=$((failed + 1))
+fi
+
+echo "tests: listed misses (expected failures): $misses"
+echo "tests: $passed passed, $failed failed"
+[ "$failed" = 0 ]
