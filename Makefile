@@ -25,6 +25,27 @@ tools:
 
 netlists: $(NETLISTS)
 
+# Controller: synthesis on the kit's cells, the SPICE subcircuit of the supply deck,
+# the cell models for Icarus and the compiled netlist that d_cosim runs
+STDCELL := $(KIT)/libs.ref/sg13g2_stdcell
+LOGIC := build/logic/sar_ctrl_synth.v build/logic/sar_ctrl.spice build/logic/sg13g2_stdcell_sim.v build/logic/sar_ctrl.vvp
+
+logic: $(LOGIC)
+
+build/logic/sar_ctrl_synth.v: rtl/sar_ctrl.sv flow/synth.tcl
+	@mkdir -p $(@D)
+	yosys -q -l build/logic/synth.log -c flow/synth.tcl
+
+build/logic/sar_ctrl.spice: build/logic/sar_ctrl_synth.v flow/netlists.py
+	$(PYTHON) flow/netlists.py spice $< $(STDCELL)/spice/sg13g2_stdcell.spice $@
+
+build/logic/sg13g2_stdcell_sim.v: flow/netlists.py
+	@mkdir -p $(@D)
+	$(PYTHON) flow/netlists.py models $(STDCELL)/verilog/sg13g2_stdcell.v $@
+
+build/logic/sar_ctrl.vvp: build/logic/sar_ctrl_synth.v build/logic/sg13g2_stdcell_sim.v
+	iverilog -g2012 -o $@ $^ $(STDCELL)/verilog/sg13g2_udp.v
+
 # Netlist one leaf schematic
 build/netlist/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem

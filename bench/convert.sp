@@ -12,7 +12,9 @@ cref vref 0 100n
 
 * Tap: eight levels from 5% to 95% of vref, one a conversion, each moved just after done,
 * in the next sampling phase, so no level moves while a bit is decided
-.param first_sample=0.4375u
+* End of the first sampling phase: reset released at 100 ns and synchronised on two
+* rising edges, start taken at 250 ns, then six sampling cycles
+.param first_sample=0.625u
 .param move={first_sample + 0.64u}
 vsource source 0 pwl(0 0.25 {move} 0.25 {move + 20n} 0.892857
 + {move + 1u} 0.892857 {move + 1.02u} 1.535714 {move + 2u} 1.535714 {move + 2.02u} 2.178571

@@ -18,15 +18,15 @@ xtap_bottom tap 0 0 rppd w=0.5e-6 l=39e-6 b=0 m=1
 vhigh high 0 {dvdd}
 vpd pd_pin 0 pwl(0 0 20u 0 20.001u {dvdd} 25u {dvdd} 25.001u 0)
 rpd pd_pin pd_in 50
-xbuf_sample high sample dvdd 0 sg13g2_buf_1
-xbuf_strobe 0 strobe dvdd 0 sg13g2_buf_1
-xbuf_msb high dac9 dvdd 0 sg13g2_buf_1
-xbuf_low 0 dac_low dvdd 0 sg13g2_buf_1
-xbuf_pd pd_in pd dvdd 0 sg13g2_buf_1
+xbuf_sample sample high dvdd 0 sg13g2_buf_1
+xbuf_strobe strobe 0 dvdd 0 sg13g2_buf_1
+xbuf_msb dac9 high dvdd 0 sg13g2_buf_1
+xbuf_low dac_low 0 dvdd 0 sg13g2_buf_1
+xbuf_pd pd pd_in dvdd 0 sg13g2_buf_1
 
 * Converter analog path
 xana avdd dvdd 0 vref tap sample strobe dac9 dac_low dac_low dac_low dac_low dac_low dac_low dac_low dac_low dac_low pd cmp adc_analog
-xload_cmp cmp cmp_logic dvdd 0 sg13g2_buf_1
+xload_cmp cmp_logic cmp dvdd 0 sg13g2_buf_1
 
 .options method=gear reltol=1e-4
 .save v(avdd) i(vavdd) v(pd) v(xana.out)

@@ -13,11 +13,17 @@ FINAL_WINDOW = 2e-6
 NEVER = 1000.0  # printed for a bias that never starts, so the row fails rather than the bench
 
 
-def start_time(time, current, since, until):
-    """Time from since until the supply current last enters its band, judged against its mean before until."""
+def start_time(time, current, since, until, asleep, running=None):
+    """Time from since until the supply current last enters its band, judged against its mean before until.
+
+    A bias that stays within ten times its powered-down current never started. After power-down
+    the bias must come back to the current that it reached after the ramp (running), not merely
+    settle somewhere.
+    """
     final = records.average(time, current, until - FINAL_WINDOW, until)
-    idle = records.average(time, current, since - 0.2e-6, since) if since - 0.2e-6 >= time[0] else 0.0
-    if final <= 10 * abs(idle) or final <= 0:
+    if final <= 10 * abs(asleep) or final <= 0:
+        return NEVER, final
+    if running is not None and abs(final - running) > CURRENT_BAND * running:
         return NEVER, final
     window = time <= until
     settled = records.settled_at(time[window], current[window], final, CURRENT_BAND * final, since)
@@ -41,9 +47,9 @@ def main():
     if len(ramp) != 1 or len(pd_rise) != 1 or len(pd_fall) != 1 or not ramp[0] < pd_rise[0] < pd_fall[0]:
         raise records.RecordError("the record needs one supply ramp, then one power-down pulse")
 
-    after_ramp, running = start_time(time, current, ramp[0], pd_rise[0])
-    after_pd, _ = start_time(time, current, pd_fall[0], time[-1])
     asleep = records.average(time, current, pd_rise[0] + 1e-6, pd_fall[0])
+    after_ramp, running = start_time(time, current, ramp[0], pd_rise[0], asleep)
+    after_pd, _ = start_time(time, current, pd_fall[0], time[-1], asleep, running)
     final_out = records.average(time, out, time[-1] - FINAL_WINDOW, time[-1])
     woken = records.settled_at(time, out, final_out, OUTPUT_BAND, pd_fall[0])
 

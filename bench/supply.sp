@@ -11,7 +11,9 @@ rref vref_board vref 1
 cref vref 0 100n
 
 * Tap at 5% for the first conversion and 95% for the second
-.param first_sample=0.4375u
+* End of the first sampling phase: reset released at 100 ns and synchronised on two
+* rising edges, start taken at 250 ns, then six sampling cycles
+.param first_sample=0.625u
 vsource source 0 pwl(0 0.25 {first_sample + 0.64u} 0.25 {first_sample + 0.66u} 4.75)
 xtap_top source tap 0 rppd w=0.5e-6 l=39e-6 b=0 m=1
 xtap_bottom tap 0 0 rppd w=0.5e-6 l=39e-6 b=0 m=1

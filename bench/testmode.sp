@@ -14,7 +14,9 @@ cref vref 0 100n
 * 128, 384, 640 and 896, each with the tap 2 LSB below and 2 LSB above its ideal edge,
 * which keeps the held top plate far inside the 1.1 V window. Tap and pins move just
 * after each done edge, in the next sampling phase.
-.param first_sample=0.4375u
+* End of the first sampling phase: reset released at 100 ns and synchronised on two
+* rising edges, start taken at 250 ns, then six sampling cycles
+.param first_sample=0.625u
 .param move={first_sample + 0.64u}
 .param edge=20n
 vsource source 0 pwl(0 0.25 {move} 0.25 {move + edge} 4.75

@@ -16,7 +16,7 @@ import records_synth  # noqa: E402
 POST = HERE.parent / "bench" / "startup_post.py"
 
 
-def record(path, ramp_tau, pd_tau, wake_tau, starts=True):
+def record(path, ramp_tau, pd_tau, wake_tau, starts=True, early=False, restart_ua=40):
     """Supply ramp to 3.3 V by 2 us, a power-down pulse from 20 to 25 us, end at 45 us."""
     time = np.arange(0, 45e-6, 5e-9)
     avdd = np.clip(time / 2e-6, 0, 1) * 3.3
@@ -25,7 +25,10 @@ def record(path, ramp_tau, pd_tau, wake_tau, starts=True):
     pd = np.where((time >= 20e-6) & (time < 25e-6), 1.2, 0.0)
     after = time >= 25e-6
     current[(time >= 20e-6) & ~after] = 1e-9
-    current[after] = 40e-6 * (1 - np.exp(-(time[after] - 25e-6) / pd_tau))
+    current[after] = restart_ua * 1e-6 * (1 - np.exp(-(time[after] - 25e-6) / pd_tau))
+    if early:
+        # The bias is already running when the supply passes 90%
+        current[time <= ramp90] = 40e-6
     if not starts:
         current = np.full_like(time, 1e-9)
     out = np.full_like(time, 1.25)
@@ -67,6 +70,16 @@ class StartupPost(unittest.TestCase):
     def test_bias_that_never_starts_is_a_miss(self):
         found = self.measure(1.0, 0.5, 0.2, starts=False)
         self.assertGreaterEqual(found["start_us"], 1000)
+
+    def test_bias_running_during_the_ramp_starts_at_once(self):
+        found = self.measure(0.001, 0.5, 0.2, early=True)
+        self.assertLess(found["start_ramp_us"], 0.05)
+        self.assertAlmostEqual(found["start_pd_us"], 0.5 * math.log(20), delta=0.02)
+
+    def test_restart_to_another_current_is_a_miss(self):
+        found = self.measure(1.0, 0.5, 0.2, restart_ua=20)
+        self.assertGreaterEqual(found["start_pd_us"], 1000)
+        self.assertLess(found["start_ramp_us"], 5)
 
     def test_missing_record_fails(self):
         done = subprocess.run([sys.executable, str(POST), str(self.path), "--dvdd", "1.2"], capture_output=True, text=True)
