@@ -57,28 +57,42 @@ def linearity(points, vref):
     return float(np.max(np.abs(codes - line))), float(offset), float((slope / ideal_slope - 1) * 100)
 
 
+def beside_error(points, extras):
+    """Largest distance of the extra conversions from the line through the end codes of the ladder."""
+    (first_tap, first_code), (last_tap, last_code) = points[0], points[-1]
+    slope = (last_code - first_code) / (last_tap - first_tap)
+    return max(abs(code - (first_code + slope * (tap - first_tap))) for tap, code in extras)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("record", nargs="?", help="wrdata file (default: $SIGNOFF_DIR/convert.txt)")
     parser.add_argument("--dvdd", type=float, help="logic supply (default: $SIGNOFF_DVDD)")
     parser.add_argument("--vref", type=float, default=2.5)
-    parser.add_argument("--taps", type=int, default=8, help="conversions that the deck runs")
+    parser.add_argument("--taps", type=int, default=8, help="conversions of the ladder from 5% to 95%")
+    parser.add_argument("--beside", type=int, default=0, help="conversions after the ladder, beside a code where bit 8 decides a tiny residue")
     args = parser.parse_args()
     path = Path(args.record or Path(os.environ.get("SIGNOFF_DIR", ".")) / "convert.txt")
     dvdd = args.dvdd if args.dvdd is not None else records.environment_number("SIGNOFF_DVDD")
 
-    points = conversions(records.read(path), dvdd)
+    found = conversions(records.read(path), dvdd)
+    points, extras = found[:args.taps], found[args.taps:]
     for index, (tap, code) in enumerate(points, 1):
         print(f"tap{index}_mv = {tap * 1e3:.3f}")
         print(f"code{index} = {code}")
-    print(f"conversions = {len(points)}")
+    for index, (tap, code) in enumerate(extras, 1):
+        print(f"beside{index}_mv = {tap * 1e3:.3f}")
+        print(f"beside{index}_code = {code}")
+    print(f"conversions = {len(found)}")
     rising = all(later[1] > earlier[1] for earlier, later in zip(points, points[1:]))
-    print(f"function = {int(len(points) == args.taps and rising)}")
+    print(f"function = {int(len(found) == args.taps + args.beside and rising)}")
     if len(points) >= 2:
         inl, offset, gain = linearity(points, args.vref)
         print(f"inl_lsb = {inl:.3f}")
         print(f"offset_lsb = {offset:.3f}")
         print(f"gain_error_pct = {gain:.3f}")
+    if args.beside and len(extras) == args.beside and len(points) == args.taps:
+        print(f"beside_lsb = {beside_error(points, extras):.3f}")
 
 
 if __name__ == "__main__":

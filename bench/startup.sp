@@ -29,7 +29,7 @@ xana avdd dvdd 0 vref tap sample strobe dac9 dac_low dac_low dac_low dac_low dac
 xload_cmp cmp_logic cmp dvdd 0 sg13g2_buf_1
 
 .options method=gear reltol=1e-4
-.save v(avdd) i(vavdd) v(pd) v(xana.out)
+.save v(avdd) i(vavdd) v(pd) v(xana.out) v(xana.xbias.ng)
 .tran 5n 45u
 
 .control
@@ -39,8 +39,9 @@ let supply = v(avdd)
 let iavdd = -i(vavdd)
 let out = v(xana.out)
 let pd = v(pd)
+let bias = v(xana.xbias.ng)
 set wr_singlescale
 set wr_vecnames
-wrdata startup.txt supply iavdd pd out
+wrdata startup.txt supply iavdd pd out bias
 .endc
 .end

@@ -11,16 +11,20 @@ CURRENT_BAND = 0.05  # of the settled supply current
 OUTPUT_BAND = 2.5 / 1024  # one LSB at the driver output
 FINAL_WINDOW = 2e-6
 NEVER = 1000.0  # printed for a bias that never starts, so the row fails rather than the bench
+BIAS_ON = 0.4  # NMOS gate of the beta multiplier; it sits near 0 V in the zero-current state
 
 
-def start_time(time, current, since, until, asleep, running=None):
+def start_time(time, current, bias, since, until, asleep, running=None):
     """Time from since until the supply current last enters its band, judged against its mean before until.
 
-    A bias that stays within ten times its powered-down current never started. After power-down
-    the bias must come back to the current that it reached after the ramp (running), not merely
-    settle somewhere.
+    A bias whose NMOS gate ends below BIAS_ON, or whose supply current stays within ten times its
+    powered-down current, never started. The rest of the converter can draw current with the
+    bias dead, so the current alone does not tell. After power-down the bias must come back to
+    the current that it reached after the ramp (running), not merely settle somewhere.
     """
     final = records.average(time, current, until - FINAL_WINDOW, until)
+    if records.average(time, bias, until - FINAL_WINDOW, until) < BIAS_ON:
+        return NEVER, final
     if final <= 10 * abs(asleep) or final <= 0:
         return NEVER, final
     if running is not None and abs(final - running) > CURRENT_BAND * running:
@@ -39,7 +43,7 @@ def main():
     dvdd = args.dvdd if args.dvdd is not None else records.environment_number("SIGNOFF_DVDD")
 
     record = records.read(path)
-    time, avdd, current, pd, out = (records.column(record, name) for name in ("time", "supply", "iavdd", "pd", "out"))
+    time, avdd, current, pd, out, bias = (records.column(record, name) for name in ("time", "supply", "iavdd", "pd", "out", "bias"))
     supply = avdd.max()
     ramp = records.crossings(time, avdd, 0.9 * supply)
     pd_rise = records.crossings(time, pd, dvdd / 2)
@@ -48,17 +52,18 @@ def main():
         raise records.RecordError("the record needs one supply ramp, then one power-down pulse")
 
     asleep = records.average(time, current, pd_rise[0] + 1e-6, pd_fall[0])
-    after_ramp, running = start_time(time, current, ramp[0], pd_rise[0], asleep)
-    after_pd, _ = start_time(time, current, pd_fall[0], time[-1], asleep, running)
+    after_ramp, running = start_time(time, current, bias, ramp[0], pd_rise[0], asleep)
+    after_pd, _ = start_time(time, current, bias, pd_fall[0], time[-1], asleep, running)
     final_out = records.average(time, out, time[-1] - FINAL_WINDOW, time[-1])
     woken = records.settled_at(time, out, final_out, OUTPUT_BAND, pd_fall[0])
 
     print(f"start_ramp_us = {after_ramp:.4g}")
     print(f"start_pd_us = {after_pd:.4g}")
     print(f"start_us = {max(after_ramp, after_pd):.4g}")
-    print(f"wake_us = {NEVER if woken is None else (woken - pd_fall[0]) * 1e6:.4g}")
+    print(f"wake_us = {NEVER if woken is None or after_pd == NEVER else (woken - pd_fall[0]) * 1e6:.4g}")
     print(f"running_ua = {running * 1e6:.4g}")
     print(f"powerdown_ua = {asleep * 1e6:.4g}")
+    print(f"bias_gate_v = {records.average(time, bias, time[-1] - FINAL_WINDOW, time[-1]):.4g}")
 
 
 if __name__ == "__main__":

@@ -97,6 +97,33 @@ class ConvertPost(unittest.TestCase):
         self.assertNotEqual(done.returncode, 0)
         self.assertIn("moved", done.stderr)
 
+    def test_beside_codes(self):
+        taps = TAPS + [0.6422, 1.8625]
+        codes = [ideal(tap) for tap in taps]
+        records_synth.conversion_record(self.path, taps, codes)
+        done = self.run_post("--beside", "2")
+        self.assertEqual(done.returncode, 0, done.stderr)
+        found = figures(done.stdout)
+        self.assertEqual(found["function"], 1)
+        self.assertEqual(found["beside2_code"], codes[-1])
+        self.assertLess(found["beside_lsb"], 1.0)
+        self.assertNotIn("code9", found)
+
+    def test_beside_worst_in_both_orders(self):
+        taps = TAPS + [0.6422, 1.8625]
+        for shifts in ((4, -1), (1, -4)):
+            codes = [ideal(tap) for tap in TAPS] + [ideal(tap) + shift for tap, shift in zip(taps[8:], shifts)]
+            records_synth.conversion_record(self.path, taps, codes)
+            found = figures(self.run_post("--beside", "2").stdout)
+            self.assertAlmostEqual(found["beside_lsb"], 4, delta=0.6)
+
+    def test_missing_beside_conversion(self):
+        taps = TAPS + [0.6422]
+        records_synth.conversion_record(self.path, taps, [ideal(tap) for tap in taps])
+        found = figures(self.run_post("--beside", "2").stdout)
+        self.assertEqual(found["function"], 0)
+        self.assertNotIn("beside_lsb", found)
+
     def test_missing_record_fails(self):
         done = self.run_post()
         self.assertNotEqual(done.returncode, 0)

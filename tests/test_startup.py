@@ -16,7 +16,7 @@ import records_synth  # noqa: E402
 POST = HERE.parent / "bench" / "startup_post.py"
 
 
-def record(path, ramp_tau, pd_tau, wake_tau, starts=True, early=False, restart_ua=40):
+def record(path, ramp_tau, pd_tau, wake_tau, starts=True, early=False, restart_ua=40, dead_bias_ua=None):
     """Supply ramp to 3.3 V by 2 us, a power-down pulse from 20 to 25 us, end at 45 us."""
     time = np.arange(0, 45e-6, 5e-9)
     avdd = np.clip(time / 2e-6, 0, 1) * 3.3
@@ -31,9 +31,14 @@ def record(path, ramp_tau, pd_tau, wake_tau, starts=True, early=False, restart_u
         current[time <= ramp90] = 40e-6
     if not starts:
         current = np.full_like(time, 1e-9)
+    bias = np.where(current > 5e-6, 0.9, 0.02)
+    if dead_bias_ua is not None:
+        # The bias stays in its zero-current state while the rest draws current from the supply
+        current = np.where(pd > 0, 1e-9, dead_bias_ua * 1e-6)
+        bias = np.full_like(time, 0.02)
     out = np.full_like(time, 1.25)
     out[after] = 1.25 + 0.5 * np.exp(-(time[after] - 25e-6) / wake_tau)
-    records_synth.write(path, {"time": time, "supply": avdd, "iavdd": current, "pd": pd, "out": out})
+    records_synth.write(path, {"time": time, "supply": avdd, "iavdd": current, "pd": pd, "out": out, "bias": bias})
 
 
 def figures(text):
@@ -80,6 +85,12 @@ class StartupPost(unittest.TestCase):
         found = self.measure(1.0, 0.5, 0.2, restart_ua=20)
         self.assertGreaterEqual(found["start_pd_us"], 1000)
         self.assertLess(found["start_ramp_us"], 5)
+
+    def test_current_without_bias_is_a_miss(self):
+        found = self.measure(1.0, 0.5, 0.2, dead_bias_ua=1000)
+        self.assertGreaterEqual(found["start_ramp_us"], 1000)
+        self.assertGreaterEqual(found["start_pd_us"], 1000)
+        self.assertGreaterEqual(found["wake_us"], 1000)
 
     def test_missing_record_fails(self):
         done = subprocess.run([sys.executable, str(POST), str(self.path), "--dvdd", "1.2"], capture_output=True, text=True)

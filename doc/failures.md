@@ -1,0 +1,81 @@
+# Design failures
+
+Each note gives what failed, its cause and the fix that the design or its benches now carry.
+The runs are schematic simulations at tt unless a note names another corner.
+
+## Driver
+
+**Open-loop gain short at the ends of the range.** The first cut of the summing stage gave
+about 50 dB, so the driver fell below 70 dB at out = 0.1 V, where the output NMOS adds little
+gain. The cascodes of the summing stage were lengthened and its current split retuned, which
+raised the first stage to about 58 dB and the driver to 79.5 dB at tt.
+
+**Slew rate unequal in the two directions.** The falling edge was limited by the sources that
+feed the class-AB control nodes. Both top sources were raised to 60 uA, which brought the two
+slew rates together (79 V/us at tt).
+
+**Quiescent current too high.** The translinear loop set 289 uA in the output devices, above
+the 150 to 250 uA target. The replica ratio was set to 7.5, which gives 205 uA.
+
+**Gain read at the wrong output levels.** The gain bench first took the least gain over the
+whole sweep, including points outside 0.1 to 2.4 V where the output stage leaves saturation.
+The bench now interpolates the sweep at exactly 0.1 V and 2.4 V and takes the least gain
+between them.
+
+**Loop measurement crashed on a flat response.** The loop script divided by zero when the
+injected signal vanished at one frequency, and an unwrapped phase jumped by 360 degrees. It now
+fails with a message on a zero and unwraps the phase before it reads the margin.
+
+**Unsettled step read as settled.** The settle measurement returned the end of the record
+when the output never entered the 1 LSB band. It now fails in that case.
+
+**Records written with one time column each.** ngspice's wrdata writes a time column for
+every vector unless `wr_singlescale` is set, so the measurement scripts read the wrong
+columns. Every deck now sets `wr_singlescale` and `wr_vecnames`.
+
+## Comparator
+
+**Time step too small at ss_hot.** The regenerating latch stopped the transient with
+"timestep too small" at ss, 125 C. The comparator bench sets `chgtol=1e-16`, which lets the
+step control follow the small charges of the latch nodes.
+
+**Source too slow for the bench.** The first bench fed the 6 pF source through 200 Ohm, which
+added its own settling to the recovery case. The source is now 100 Ohm of rppd, which settles
+a 0.6 V step to well under 1 uV in 12 ns.
+
+**Averaging measure failed under signoff.** A `meas avg` whose expression used `par()` was
+voided in the runs that signoff makes. The bench now averages the supply current over fixed
+times in the control block.
+
+## Bias and start-up
+
+**Power-down pin driven at mid-rail.** The start-up deck connected the kit buffer cell with its
+ports in the wrong order, so pd sat between the rails and the bias never fully turned off.
+The kit's sg13g2_buf_1 has the port order X A VDD VSS, which the deck now uses.
+
+**Start-up judged against the wrong current.** The start-up measurement called the bias "never
+started" when its final current was close to the current during the supply ramp. In fact the
+bias had already started during the ramp, so the two currents were equal. The measurement now
+compares the final current with the current in power-down, and after pd also requires the
+final current to match the running current after the ramp within 5%.
+
+## Whole converter
+
+**One conversion missing from the record.** The convert deck assumed that the first sampling
+phase ended at 437.5 ns. The controller releases reset on two rising edges after 100 ns and
+takes start at 250 ns, so sampling ends at 625 ns, and the eighth conversion fell outside
+the record (function = 0 with seven codes). The decks now use 625 ns.
+
+**Logic silently absent.** When the compiled controller was not found at the path given to
+d_cosim, ngspice printed only a warning and ran with every bridge output low, so the deck
+completed with no conversion. The path now comes from signoff's `$ROOT`, and a run without
+conversions fails the function row because the measurement counts the done pulses.
+
+**Expected INL of ideal codes.** The first test of the convert measurement expected an INL
+near zero for ideal codes. Rounding alone leaves up to 1 LSB against the line through the end
+codes, so the test now expects less than 1 LSB.
+
+**Run time close to the limit.** With the default solver and a 0.2 ns step limit, one convert
+run at tt cost 9 min 11 s of CPU for 8.2 us of simulated time, too close to the 10 CPU-minute
+limit. The whole-converter decks now use KLU and a 0.5 ns step limit, which gave the same eight
+codes in 4 min 39 s.
