@@ -56,6 +56,13 @@ def value_at(time, values, instant):
     return float(np.interp(instant, time, values))
 
 
+def environment_text(name):
+    text = os.environ.get(name)
+    if not text:
+        raise RecordError(f"{name} is not set")
+    return text
+
+
 def environment_number(name):
     text = os.environ.get(name)
     if text is None:

@@ -27,8 +27,10 @@ vsource source 0 pwl(0 0.25 {move} 0.25 {move + edge} 4.75
 xtap_top source tap 0 rppd w=0.5e-6 l=39e-6 b=0 m=1
 xtap_bottom tap 0 0 rppd w=0.5e-6 l=39e-6 b=0 m=1
 
-* Test pins: test_mode from the third conversion on; code bits 7, 8 and 9 as the codes need
-vmode mode_pin 0 pwl(0 0 {move + 1u} 0 {move + 1u + 1n} {dvdd})
+* Test pins: test_mode from the third conversion on; code bits 7, 8 and 9 as the codes need.
+* The controller takes test_mode on the edge that starts a conversion, so the pin rises in
+* the middle of the second conversion.
+vmode mode_pin 0 pwl(0 0 {move + 0.5u} 0 {move + 0.5u + 1n} {dvdd})
 rmode mode_pin test_mode 50
 vbit7 bit7_pin 0 pwl(0 0 {move + 1u} 0 {move + 1u + 1n} {dvdd})
 rbit7 bit7_pin test_code7 50

@@ -19,12 +19,16 @@ def conversions(record, dvdd):
     strobe, test_mode, cmp_raw, residue = (records.column(record, name) for name in ("strobe", "test_mode", "cmp_raw", "residue"))
     level = dvdd / 2
     strobes = records.crossings(time, strobe, level)
+    starts = records.crossings(time, records.column(record, "sample"), level)
     found = []
     for (tap, code), (instant, middle) in zip(convert_post.conversions(record, dvdd), convert_post.instants(record, dvdd)):
         last = strobes[strobes < middle]
         if not len(last):
             raise records.RecordError(f"no strobe before the done pulse at {middle * 1e9:.1f} ns")
-        found.append({"test": records.value_at(time, test_mode, instant) > level, "code": code, "tap": tap,
+        # Read test_mode where the controller takes it, on the edge that starts the conversion
+        earlier = starts[starts < instant]
+        start = max(earlier[-1] - 1e-9, time[0]) if len(earlier) else time[0]
+        found.append({"test": records.value_at(time, test_mode, start) > level, "code": code, "tap": tap,
                       "decision": records.value_at(time, cmp_raw, middle) > level,
                       "residue": records.value_at(time, residue, last[-1] - 1e-9)})
     return found

@@ -51,6 +51,15 @@ class TestmodePost(unittest.TestCase):
         self.assertEqual(done.returncode, 0, done.stderr)
         return figures(done.stdout)
 
+    def test_mode_taken_at_the_start(self):
+        # test_mode rising only after sampling started leaves that conversion a normal one
+        taps, codes, held = plan([0.3, -1.7, 0.9, -0.2])
+        held["test_mode@hold"] = held.pop("test_mode")
+        records_synth.conversion_record(self.path, taps, codes, held=held)
+        done = subprocess.run([sys.executable, str(POST), str(self.path), "--dvdd", "1.2"], capture_output=True, text=True)
+        self.assertNotEqual(done.returncode, 0)
+        self.assertIn("conversions", done.stderr)
+
     def test_known_errors(self):
         found = self.measure([0.3, -1.7, 0.9, -0.2])
         self.assertAlmostEqual(found["edge128_lsb"], 0.3, delta=0.03)
@@ -76,7 +85,7 @@ class TestmodePost(unittest.TestCase):
         records_synth.conversion_record(self.path, taps[2:], codes[2:], held=held)
         done = subprocess.run([sys.executable, str(POST), str(self.path), "--dvdd", "1.2"], capture_output=True, text=True)
         self.assertNotEqual(done.returncode, 0)
-        self.assertIn("end points", done.stderr)
+        self.assertIn("conversions", done.stderr)
 
 
 if __name__ == "__main__":

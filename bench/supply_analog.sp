@@ -1,7 +1,8 @@
-Supply current over two conversions at the ends of the range
+Supply current of the analog path over two conversions
 
-.include ../spice/adc_analog.spice
-.include ../build/logic/sar_ctrl.spice
+.include $ROOT/spice/adc_analog.spice
+.include $ROOT/spice/sar_logic_cosim.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * Supplies and reference, each through its own meter source
 vavdd avdd 0 {vdd}
@@ -9,6 +10,10 @@ vdvdd dvdd 0 {dvdd}
 vref_pin vref_board 0 2.5
 rref vref_board vref 1
 cref vref 0 100n
+
+* Feed the bridge buffers from their own source, because the controller's own current,
+* output cells included, is taken from its transistor cells in the logic deck
+vbridge dvdd_bridge 0 {dvdd}
 
 * Tap at 5% for the first conversion and 95% for the second
 * End of the first sampling phase: reset released at 100 ns and synchronised on two
@@ -27,33 +32,36 @@ vstart start_pin 0 pwl(0 0 100n 0 101n {dvdd})
 rstart start_pin start 50
 vlow low 0 0
 
-* Controller as the kit's transistor cells, and the analog path
-xlogic dvdd 0 clk rst_n start low low low low low low low low low low low low cmp sample strobe
+* Controller in Icarus and the analog path
+xlogic dvdd_bridge 0 clk rst_n start low low low low low low low low low low low low cmp sample strobe
 + dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 pd
-+ code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 done cmp_raw sar_ctrl_cells
++ code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 done cmp_raw sar_logic
 xana avdd dvdd 0 vref tap sample strobe dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 pd cmp adc_analog
 
-* Average each supply over the two conversions, from the first sampling edge on
-.param window_start={first_sample - 0.375u}
-.param window_end={first_sample + 1.625u}
 * Solve with KLU, which halves the run time of the whole converter
 .options method=gear reltol=1e-4 klu
-.save i(vavdd) i(vdvdd) i(vref_pin)
+.save i(vavdd) i(vdvdd) i(vref_pin) v(cmp) v(done)
 .tran 0.5n {first_sample + 1.75u}
-.meas tran i_avdd avg i(vavdd) from={window_start} to={window_end}
-.meas tran i_dvdd avg i(vdvdd) from={window_start} to={window_end}
-.meas tran i_vref avg i(vref_pin) from={window_start} to={window_end}
 
+* Average each supply over the two conversions, from the first sampling edge (250 ns) on,
+* and keep the comparator decision that the logic deck replays
 .control
 set num_threads=1
 run
+meas tran i_avdd avg i(vavdd) from=250n to=2250n
+meas tran i_dvdd avg i(vdvdd) from=250n to=2250n
+meas tran i_vref avg i(vref_pin) from=250n to=2250n
+meas tran first_done when v(done)=0.6 rise=1
+meas tran second_done when v(done)=0.6 rise=2
 let avdd_ma = -i_avdd * 1e3
 let dvdd_ma = -i_dvdd * 1e3
 let vref_ma = -i_vref * 1e3
-let total_ma = avdd_ma + dvdd_ma + vref_ma
 echo "avdd_ma = $&avdd_ma"
 echo "dvdd_ma = $&dvdd_ma"
 echo "vref_ma = $&vref_ma"
-echo "current_ma = $&total_ma"
+echo "done_ns = $&first_done $&second_done"
+set wr_singlescale
+set wr_vecnames
+wrdata cmp.txt v(cmp)
 .endc
 .end

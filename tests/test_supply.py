@@ -1,0 +1,88 @@
+"""Tests of the supply bench's command."""
+
+import re
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).parent
+sys.path[:0] = [str(HERE.parent / "bench")]
+import records  # noqa: E402
+import supply  # noqa: E402
+
+
+def points(source):
+    text = re.search(r"pwl\((.*)\)", source).group(1).split()
+    values = np.array(text, dtype=float)
+    return values[0::2], values[1::2]
+
+
+class Replay(unittest.TestCase):
+    def test_known_edges(self):
+        print("  case: rise at 100 ns, fall at 250 ns")
+        time = np.arange(0, 400e-9, 1e-9)
+        values = np.where((time >= 100e-9) & (time < 250e-9), 1.2, 0.0)
+        instants, levels = points(supply.replay_source(time, values, 0.6))
+        self.assertEqual(levels[0], 0)
+        self.assertEqual(levels[-1], 0)
+        # Each edge is centred on the crossing of the record, which lies half a sample early
+        self.assertAlmostEqual(np.interp(99.5e-9, instants, levels), 0.6, delta=0.01)
+        self.assertAlmostEqual(np.interp(249.5e-9, instants, levels), 0.6, delta=0.01)
+        self.assertEqual(np.interp(180e-9, instants, levels), 1.2)
+
+    def test_starting_high(self):
+        print("  case: a record that starts high and falls at 50 ns")
+        time = np.arange(0, 100e-9, 1e-9)
+        values = np.where(time < 50e-9, 1.08, 0.0)
+        instants, levels = points(supply.replay_source(time, values, 0.54))
+        self.assertEqual(levels[0], 1.08)
+        self.assertEqual(np.interp(80e-9, instants, levels), 0)
+
+    def test_edges_too_close_fail(self):
+        time = np.array([0, 1e-9, 1.02e-9, 1.04e-9, 2e-9])
+        values = np.array([0, 0, 1.2, 0, 0])
+        with self.assertRaises(records.RecordError):
+            supply.replay_source(time, values, 0.6)
+
+
+class Figures(unittest.TestCase):
+    def test_echoed_figures(self):
+        found = supply.figures("Circuit: x\navdd_ma = 0.551\ndone_ns = 1.25e-06 2.25e-06\n")
+        self.assertEqual(supply.figure(found, "avdd_ma"), 0.551)
+        self.assertEqual(supply.figure(found, "done_ns", 2), [1.25e-06, 2.25e-06])
+
+    def test_missing_figure_fails(self):
+        with self.assertRaises(records.RecordError):
+            supply.figure(supply.figures("avdd_ma = 0.5\n"), "vref_ma")
+
+    def test_one_done_fails(self):
+        with self.assertRaises(records.RecordError):
+            supply.figure(supply.figures("done_ns = 1.25e-06\n"), "done_ns", 2)
+
+    def test_garbled_figure_fails(self):
+        with self.assertRaises(records.RecordError):
+            supply.figures("avdd_ma = nonsense\n")
+
+
+class Expand(unittest.TestCase):
+    def test_inlines_project_files(self):
+        with tempfile.TemporaryDirectory() as folder:
+            root = Path(folder)
+            (root / "spice").mkdir()
+            (root / "spice" / "part.spice").write_text('.model m d_cosim sim_args=["$ROOT/build/x.vvp"]\n')
+            text = supply.expand("Title\n.include $ROOT/spice/part.spice\n.include $PDK_ROOT/cells.spice\n", root, "/kit")
+        self.assertIn(f'sim_args=["{root}/build/x.vvp"]', text)
+        self.assertIn(".include /kit/cells.spice", text)
+        self.assertNotIn("$ROOT", text)
+
+    def test_missing_include_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(records.RecordError):
+                supply.expand(".include $ROOT/spice/absent.spice\n", folder, "/kit")
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -59,6 +59,12 @@ bias had already started during the ramp, so the two currents were equal. The me
 compares the final current with the current in power-down, and after pd also requires the
 final current to match the running current after the ramp within 5%.
 
+**Dead bias read as started.** With the planted start-up fault the beta multiplier stayed in
+its zero-current state, yet the supply current after the ramp rose to about 1 mA, because the
+rest of the converter draws current with its bias missing. The measurement read this as a
+start 0.18 us after the ramp. The startup bench now records the NMOS gate of the beta
+multiplier as well, and a bias whose gate ends below 0.4 V counts as never started.
+
 ## Whole converter
 
 **One conversion missing from the record.** The convert deck assumed that the first sampling
