@@ -37,7 +37,7 @@ the specification was eased for any of them.
        channel charge is about a third of the 300 Ohm switch's. INL budget split between
        rounding, switch charge, driver gain and DAC mismatch.
      - row conversion at every corner
-     - STATUS_CONVERSION
+     - met on the schematic at all four corners: 0.57 to 1.71 LSB, worst at ff_cold (signoff run, 2026-12-25). The switch's charge alone is not yet printed, because the model's hold-step characterisation is not built.
    * - 3
      - The driver's gain was budgeted at mid-range, but the row binds at out = 0.1 and 2.4 V.
        At 0.1 V and 125 C the output NMOS gives at most about 22 dB, so a driver with 72 dB at
@@ -46,7 +46,7 @@ the specification was eased for any of them.
      - At least 70 dB at out = 0.1 and 2.4 V with avdd 2.7 V at every corner, with at least
        50 dB from the first stage.
      - row driver_gain at every corner
-     - STATUS_GAIN
+     - open: 79.5 dB at tt, 82.6 dB at ff_cold and 85.5 dB at ss_cold, but 62.6 dB at ss_hot with the output at 0.1 V, below 66 dB (schematic, signoff run, 2026-12-25). Listed as pending.
    * - 4
      - The settling budget used 70 ns of slew where 2 V at 25 V/us takes 80 ns, and a single
        pole. At the 55 degree floor the loop settles in 269 ns against 250 ns, and the DAC is
@@ -54,7 +54,7 @@ the specification was eased for any of them.
      - medium
      - Slew at least 40 V/us, unity-gain frequency at least 20 MHz, driver budget 500 uA.
      - row driver_settling at every corner, on the extracted driver once drawn
-     - STATUS_SETTLE
+     - met on the schematic: 50 to 86.5 ns, worst at ss_cold, slew 52 to 88 V/us (signoff run, 2026-12-25). Not yet on an extracted driver, which is pending.
    * - 5
      - The level shifter was sized at ss, -40 C and 2.7 V only. With avdd 3.6 V and dvdd
        1.08 V the cross-coupled PMOS is 1.6 to 2.2 times stronger against the same weak NMOS,
@@ -63,7 +63,7 @@ the specification was eased for any of them.
      - Shifter sized at ss and sf, -40 C, avdd 3.6 V, dvdd 1.08 V. The comparator row, whose
        strobe passes through a shifter, runs at avdd 2.7 and 3.6 V at every corner.
      - row comparator_resolve at ss_cold with avdd 3.6 V; make crossings
-     - STATUS_SHIFTER
+     - met on the schematic: the comparator resolves within 1.1 to 2.9 ns through its shifter at every corner with avdd 2.7 and 3.6 V, 2.3 ns at ss_cold with 3.6 V (signoff run, 2026-12-25). make crossings is not built yet (pending).
    * - 6
      - In test mode the forced code was applied on the edge that opens the sampling switch.
        With separate level shifters nothing orders the two, and 0.5 ns of overlap leaks about
@@ -72,7 +72,7 @@ the specification was eased for any of them.
      - No DAC bit changes on the edge where sample falls. The forced code is applied from
        cycle 7.
      - the controller's self-checking bench, on every conversion; row test_mode_edges
-     - STATUS_TESTMODE_ORDER
+     - met in Icarus: the controller's bench checks on every conversion, RTL and synthesised netlist, that no DAC bit changes on the edge where sample falls (tests/logic/run.sh, 0 failures).
    * - 7
      - In test mode the held top plate is out_s - D vref/1024 + vcm, so forced code 51 with
        the tap at 95% puts it at -1.0 V, which forward-biases the switch junctions.
@@ -81,7 +81,7 @@ the specification was eased for any of them.
        the testmode bench stays inside it, and reset and power-down leave sample high with
        D = 512.
      - testmode bench; reset and power-down checks in the controller's bench
-     - STATUS_WINDOW
+     - met: the testmode deck keeps the tap within 30 mV of each forced edge, and the controller's reset test shows sample high with D = 512 after reset and power-down (tests/logic/run.sh). The datasheet states the window.
    * - 8
      - Against the literal ideal edges, a 5% top-plate parasitic puts code 128's flip 18 LSB
        away, so the stretch row could never pass as first written.
@@ -89,7 +89,7 @@ the specification was eased for any of them.
      - The edge error is measured against the line through the converter's own end points,
        found in the same run.
      - row test_mode_edges
-     - STATUS_EDGES
+     - met at tt on the schematic: 0.61 LSB against the end-point line (testmode bench, signoff sim at tt, 2026-12-25).
    * - S1
      - No bench resolves a small input straight after a large one. At a tap of 1.874 V bit 9
        leaves -624 mV on the comparator and bit 8 then +1 mV. If 10 mV of the old overdrive
@@ -100,7 +100,7 @@ the specification was eased for any of them.
        before the measured strobe, for both signs (figure recover_ns, the project's row
        comparator_recovery, 30 ns).
      - row comparator_recovery at every corner and both supplies
-     - STATUS_RECOVERY
+     - met on the schematic: recover_ns 1.1 to 2.9 ns at every corner and both supplies, and the convert bench's two taps beside codes 256 and 768 land within 1.8 LSB of the line at every corner (signoff run, 2026-12-25). The model's comparator has no memory of the previous decision yet; it is not built.
    * - S2
      - After power-down, with start held high, the controller raises done 1 us after pd falls,
        long before the bias and the driver have settled, so the first conversions give wrong
@@ -110,7 +110,7 @@ the specification was eased for any of them.
        measures the time from pd falling to a driver output settled within 1 LSB (figure
        wake_us).
      - startup bench, figure wake_us
-     - STATUS_WAKE
+     - met on the schematic: wake_us 0.14 to 0.19 us over the four corners (signoff run, 2026-12-25). The datasheet asks for start to stay low for 1 us after pd falls.
    * - S3
      - Untrimmed offset and gain are never reported, though the top-plate parasitic alone can
        put the code at a tap of 2.375 V about 23 LSB high.
@@ -118,4 +118,4 @@ the specification was eased for any of them.
      - The convert bench also reports offset_lsb and gain_error_pct, without a limit, and the
        datasheet lists them.
      - convert bench at every corner
-     - STATUS_OFFSET
+     - done: offset -11.9 to -12.9 LSB and gain error +2.3 to +2.4% over the four corners (schematic, signoff run, 2026-12-25), listed in the datasheet.

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Datasheet plots from the records of a signoff run."""
+"""Datasheet plots from the records of signoff sim runs."""
 
 import argparse
 import sys
@@ -63,12 +63,12 @@ def startup(record_path, output, label):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("run", help="spec folder of the run, for example build/signoff/adc/spec")
-    parser.add_argument("--name", default="signoff run signoff/adc.toml", help="the run, for the titles")
+    parser.add_argument("--convert", default="build/signoff/adc.sim.convert/spec", help="spec folder of a convert run")
+    parser.add_argument("--startup", default="build/signoff/adc.sim.startup/spec", help="spec folder of a startup run")
+    parser.add_argument("--name", default="signoff sim --corner tt", help="the run, for the titles")
     args = parser.parse_args()
-    run = Path(args.run)
-    transfer(run / "convert" / "tt" / "convert.txt", 1.2, HERE / "transfer_tt.png", f"convert bench, schematic, tt ({args.name})")
-    startup(run / "startup" / "tt" / "startup.txt", HERE / "startup_tt.png", f"startup bench, schematic, tt ({args.name})")
+    transfer(Path(args.convert) / "convert" / "tt" / "convert.txt", 1.2, HERE / "transfer_tt.png", f"convert bench, schematic, tt ({args.name})")
+    startup(Path(args.startup) / "startup" / "tt" / "startup.txt", HERE / "startup_tt.png", f"startup bench, schematic, tt ({args.name})")
 
 
 if __name__ == "__main__":

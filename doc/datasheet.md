@@ -41,7 +41,11 @@ the controller is released on the second rising clock edge and takes start on th
 ## Power-down and wake-up
 
 While pd is high the bias, the driver and the comparator draw no current, and the
-controller is held in reset. START_AFTER_PD
+controller is held in reset. After pd falls, the bias restarts and the driver output settles
+within 1 LSB in 0.14 to 0.19 us over the four corners (figure wake_us of the startup bench).
+Hold start low for at least 1 us after pd falls, so that no conversion samples before the
+driver has settled. With start held high through power-down, the first sampling phase would
+end about 0.56 us after pd falls, which leaves little margin at corners not yet simulated.
 
 ## Test mode
 
@@ -54,7 +58,37 @@ the held top plate otherwise leaves the supply rails and the open switch conduct
 
 ## Performance
 
-UNTRIMMED_TABLE
+The figures below come from `signoff run signoff/adc.toml` on 2026-12-25, on schematic
+netlists with estimated wire loads. The four corners are tt (3.3 V, 27 C), ss_hot (2.7 V,
+125 C), ss_cold (2.7 V, -40 C) and ff_cold (3.6 V, -40 C).
 
-Figures come from ngspice simulations of the schematics with estimated wire loads. No layout
-has been extracted yet.
+| Figure | tt | Range over the corners | Limit |
+|---|---|---|---|
+| Codes of the eight taps 125 to 2375 mV | 39 174 309 444 579 714 848 983 | rise at every corner | rising |
+| Distance from the line through the end codes | 0.71 LSB | 0.57 to 1.71 LSB | 2 LSB |
+| Offset, untrimmed, at a tap of 0 V | -12.9 LSB | -12.9 to -11.9 LSB | none |
+| Gain error, untrimmed | +2.43% | +2.32 to +2.43% | none |
+| Supply current at 1 MS/s | SUPPLY_TT | tt only | 1.0 mA |
+| Test mode code-edge error | 0.61 LSB | tt only | 1 LSB (stretch) |
+| Wake-up after pd, driver within 1 LSB | 0.15 us | 0.14 to 0.19 us | none |
+
+Offset and gain come from the same eight conversions. Offset is the code that the line
+through the end codes gives at a tap of 0 V, less the ideal -0.5. Gain error is the slope of
+that line against the ideal 1024 codes per 2.5 V. The gain is high mainly because the
+top-plate parasitic attenuates the DAC steps against the sampled charge, and the offset
+follows from that gain acting about mid-scale. You can turn a code into a tap voltage with
+tap = (code - offset + 0.5) x 2.5 V / (1024 x (1 + gain error)).
+
+No layout has been extracted yet.
+
+## Curves
+
+The transfer at tt below shows the ten conversions of the convert bench, and their distance
+from the line through the end codes of the eight-tap ladder. The second plot shows the avdd
+current and the driver output through the supply ramp and a 5 us power-down pulse at tt. Both
+come from `signoff sim signoff/adc.toml BENCH --corner tt` on 2026-12-25, on the schematic,
+and doc/plots.py draws them from those runs' records.
+
+![Transfer at tt](transfer_tt.png)
+
+![Start-up and wake-up at tt](startup_tt.png)

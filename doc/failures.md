@@ -81,6 +81,24 @@ conversions fails the function row because the measurement counts the done pulse
 near zero for ideal codes. Rounding alone leaves up to 1 LSB against the line through the end
 codes, so the test now expects less than 1 LSB.
 
+**Test mode one conversion late.** The testmode deck raised test_mode just after a done
+pulse, together with the tap. The controller takes test_mode on the edge that starts a
+conversion, which is the done edge itself, so the first forced conversion ran as a normal one
+and gave code 116 where 128 was forced. The pin now rises in the middle of the conversion
+before, and the measurement reads test_mode on the starting edge as the controller does.
+
+**Supply deck far over the run-time limit.** With the controller as the kit's transistor
+cells in the same deck as the analog path, one supply run cost 23 min 45 s of CPU for
+2.375 us. The 217 cells are PSP devices, and the analog path's small steps apply to all of
+them. The supply bench now runs the converter with the controller in Icarus, then the
+controller's cells alone, replaying the comparator decisions of the first run, and adds the
+currents.
+
+**Controller deck stopped at a clock edge.** Run alone with gear integration, the
+controller's cells stopped with 'timestep too small' at a clock edge, with steps of 1, 2 and
+5 ns, with itl4=40 and with 20 fF on the clock pin. The trapezoidal method runs through, and
+its average current differs from the gear run's by 1.2% over the window that both covered.
+
 **Run time close to the limit.** With the default solver and a 0.2 ns step limit, one convert
 run at tt cost 9 min 11 s of CPU for 8.2 us of simulated time, too close to the 10 CPU-minute
 limit. The whole-converter decks now use KLU and a 0.5 ns step limit, which gave the same eight

@@ -1,0 +1,27 @@
+# Simulation cost
+
+A whole-converter transistor run must cost at most 10 CPU-minutes, because CI runs the
+convert bench at four corners and the testmode and supply benches once each. The figures below
+are the user CPU time of one `signoff sim signoff/adc.toml BENCH --corner tt` on this machine,
+with one ngspice thread, each run beside one other simulation on the second core. They come
+from schematic netlists.
+
+| Bench | Simulated time | Conversions | CPU time | CPU time a conversion |
+|---|---|---|---|---|
+| convert | 10.375 us | 10 | 6 min 24 s | 38 s |
+| testmode | 10.375 us | 10 | 5 min 42 s | 34 s |
+| supply, converter with the controller in Icarus | 2.375 us | 2 | SUPPLY_ANALOG | |
+| supply, controller as transistor cells | 2.3 us | 2 | SUPPLY_LOGIC | |
+
+Every whole-converter deck solves with KLU and limits the time step to 0.5 ns. With the
+default solver and a 0.2 ns limit, the first convert run cost 9 min 11 s for eight
+conversions (8.2 us), and KLU with 0.5 ns gave the same codes in about half the time.
+
+The controller as the kit's transistor cells (217 cells) costs far more than the rest of the
+converter, because each of its devices is a PSP model. A single supply deck with the
+controller's cells and the analog path together took 23 min 45 s of CPU for 2.375 us. The
+supply bench therefore runs two decks. The first runs the whole converter with the
+controller in Icarus and measures avdd, vref and the analog blocks' share of dvdd. The second
+runs the controller's cells alone, loaded by the 13 level shifters on separate supplies,
+replays the comparator decisions that the first recorded, and measures the controller's own
+dvdd current. The bench checks that both decks raise done at the same instants.
