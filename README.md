@@ -53,7 +53,7 @@ ss_cold (2.7 V, -40 C) and ff_cold (3.6 V, -40 C).
 | Driver open-loop gain, out 0.1 to 2.4 V at 2.7 V | 66 dB | 79.5 dB | 62.6 dB, ss_hot | missed at ss_hot, pending |
 | Comparator resolves 1.2 mV, avdd 2.7 and 3.6 V | 30 ns | 1.87 ns | 2.92 ns, ss_hot, 2.7 V | met |
 | Comparator recovers from 0.6 V of the other sign (project row) | 30 ns | 1.88 ns | 2.95 ns, ss_hot, 2.7 V | met |
-| Supply current at 1 MS/s | 1.0 mA | SUPPLY_TT | typical only | SUPPLY_STATUS |
+| Supply current at 1 MS/s | 1.0 mA | 0.604 mA | typical only | met |
 | Bias start-up after the ramp and after pd | 10 us | 0.12 us | 0.17 us, ss_cold | met |
 | Test-mode code edges against the end-point line (stretch) | 1 LSB | 0.61 LSB | typical only | met |
 | Model SNDR, model DNL, model against transistors | | | | model not built, pending |

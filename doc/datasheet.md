@@ -68,9 +68,12 @@ netlists with estimated wire loads. The four corners are tt (3.3 V, 27 C), ss_ho
 | Distance from the line through the end codes | 0.71 LSB | 0.57 to 1.71 LSB | 2 LSB |
 | Offset, untrimmed, at a tap of 0 V | -12.9 LSB | -12.9 to -11.9 LSB | none |
 | Gain error, untrimmed | +2.43% | +2.32 to +2.43% | none |
-| Supply current at 1 MS/s | SUPPLY_TT | tt only | 1.0 mA |
+| Supply current at 1 MS/s | 0.604 mA | tt only | 1.0 mA |
 | Test mode code-edge error | 0.61 LSB | tt only | 1 LSB (stretch) |
 | Wake-up after pd, driver within 1 LSB | 0.15 us | 0.14 to 0.19 us | none |
+
+Of the 0.604 mA supply current, avdd takes 0.551 mA, vref 0.036 mA and dvdd 0.016 mA,
+almost all of the last in the controller.
 
 Offset and gain come from the same eight conversions. Offset is the code that the line
 through the end codes gives at a tap of 0 V, less the ideal -0.5. Gain error is the slope of
