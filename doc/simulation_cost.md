@@ -3,8 +3,8 @@
 A whole-converter transistor run must cost at most 10 CPU-minutes, because CI runs the
 convert bench at four corners and the testmode and supply benches once each. The figures below
 are the user CPU time of one `signoff sim signoff/adc.toml BENCH --corner tt` on this machine,
-with one ngspice thread. The convert and testmode runs each ran beside one other simulation on
-the second core, and the supply run ran alone (7 min 19 s for both of its decks, split between
+with one ngspice thread. The convert and testmode runs each ran beside one other simulation,
+and the supply run ran alone (7 min 19 s for both of its decks, split between
 them by the times at which their logs were written). They come from schematic netlists.
 
 | Bench | Simulated time | Conversions | CPU time | CPU time a conversion |
@@ -27,6 +27,7 @@ runs the controller's cells alone, loaded by the 13 level shifters on separate s
 replays the comparator decisions that the first recorded, and measures the controller's own
 dvdd current. The bench checks that both decks raise done at the same instants.
 
-The whole `signoff run signoff/adc.toml -j 2` on 2026-12-25 took 21 min 52 s on two cores
+The whole `signoff run signoff/adc.toml -j 2` on 2026-12-25 took 21 min 52 s with two jobs
 (41 min 48 s of CPU), with the supply bench stopping at its controller deck. A complete supply
-bench adds about 7 minutes of CPU.
+bench adds about 7 minutes of CPU. In `make test` with eight jobs on a clean clone, the
+specification check took 558 s.
