@@ -5,8 +5,6 @@ import argparse
 import os
 from pathlib import Path
 
-import numpy as np
-
 import convert_post
 import records
 

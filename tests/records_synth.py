@@ -3,6 +3,11 @@
 import numpy as np
 
 
+def figures(text):
+    """Figures that a measurement printed as "name = value", by name."""
+    return {name.strip(): float(value) for name, value in (line.split("=") for line in text.splitlines() if "=" in line)}
+
+
 def write(path, columns):
     names = list(columns)
     table = np.column_stack([columns[name] for name in names])

@@ -7,12 +7,10 @@ import unittest
 from pathlib import Path
 
 HERE = Path(__file__).parent
+sys.path[:0] = [str(HERE)]
+from records_synth import figures  # noqa: E402
 POST = HERE.parent / "bench" / "comparator_post.py"
 CASES = HERE / "cases"
-
-
-def figures(text):
-    return {name.strip(): float(value) for name, value in (line.split("=") for line in text.splitlines() if "=" in line)}
 
 
 def run(path):

@@ -11,6 +11,7 @@ import numpy as np
 HERE = Path(__file__).parent
 sys.path[:0] = [str(HERE), str(HERE.parent / "bench")]
 import records_synth  # noqa: E402
+from records_synth import figures  # noqa: E402
 
 POST = HERE.parent / "bench" / "convert_post.py"
 TAPS = list(np.linspace(0.125, 2.375, 8))
@@ -18,10 +19,6 @@ TAPS = list(np.linspace(0.125, 2.375, 8))
 
 def ideal(tap):
     return int(np.ceil(tap * 1024 / 2.5)) - 1
-
-
-def figures(text):
-    return {name.strip(): float(value) for name, value in (line.split("=") for line in text.splitlines() if "=" in line)}
 
 
 class ConvertPost(unittest.TestCase):

@@ -11,13 +11,11 @@ from pathlib import Path
 import numpy as np
 
 HERE = Path(__file__).parent
+sys.path[:0] = [str(HERE)]
+from records_synth import figures  # noqa: E402
 POST = HERE.parent / "bench" / "gain_post.py"
 CASES = HERE / "cases"
 VCM = 1.25
-
-
-def figures(text):
-    return {name.strip(): float(value) for name, value in (line.split("=") for line in text.splitlines() if "=" in line)}
 
 
 def write_case(directory, gain_db, out_low=0.05, out_high=2.45):

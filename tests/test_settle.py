@@ -11,16 +11,14 @@ from pathlib import Path
 import numpy as np
 
 HERE = Path(__file__).parent
+sys.path[:0] = [str(HERE)]
+from records_synth import figures  # noqa: E402
 POST = HERE.parent / "bench" / "settle_post.py"
 CASES = HERE / "cases"
 LSB = 2.5 / 1024
 
 # Tap edges start at 50 ns and 550 ns and last 2 ns, so their midpoints are 51 ns and 551 ns
 EDGES = (51e-9, 551e-9)
-
-
-def figures(text):
-    return {name.strip(): float(value) for name, value in (line.split("=") for line in text.splitlines() if "=" in line)}
 
 
 def response(time, start, initial, final, ramp, tail, tau):

@@ -12,6 +12,7 @@ import numpy as np
 HERE = Path(__file__).parent
 sys.path[:0] = [str(HERE)]
 import records_synth  # noqa: E402
+from records_synth import figures  # noqa: E402
 
 POST = HERE.parent / "bench" / "startup_post.py"
 
@@ -39,10 +40,6 @@ def record(path, ramp_tau, pd_tau, wake_tau, starts=True, early=False, restart_u
     out = np.full_like(time, 1.25)
     out[after] = 1.25 + 0.5 * np.exp(-(time[after] - 25e-6) / wake_tau)
     records_synth.write(path, {"time": time, "supply": avdd, "iavdd": current, "pd": pd, "out": out, "bias": bias})
-
-
-def figures(text):
-    return {name.strip(): float(value) for name, value in (line.split("=") for line in text.splitlines() if "=" in line)}
 
 
 class StartupPost(unittest.TestCase):

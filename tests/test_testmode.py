@@ -9,14 +9,11 @@ from pathlib import Path
 HERE = Path(__file__).parent
 sys.path[:0] = [str(HERE)]
 import records_synth  # noqa: E402
+from records_synth import figures  # noqa: E402
 
 POST = HERE.parent / "bench" / "testmode_post.py"
 LSB = 2.5 / 1024
 CODES = [128, 384, 640, 896]
-
-
-def figures(text):
-    return {name.strip(): float(value) for name, value in (line.split("=") for line in text.splitlines() if "=" in line)}
 
 
 def plan(errors, flip_sign=False, wrong_decision=False):
