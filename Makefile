@@ -63,7 +63,7 @@ test: build
 	$(MAKE) signoff
 
 signoff:
-	signoff run signoff/adc.toml -j $(JOBS)
+	for config in signoff/*.toml; do case $$config in *.limits.toml) continue;; esac; signoff run $$config -j $(JOBS) || exit 1; done
 
 clean:
 	rm -rf build

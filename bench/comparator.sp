@@ -9,7 +9,6 @@ Comparator resolve and overdrive recovery through the strobe shifter
 .include ../build/netlist/dnshift.spice
 .include ../build/netlist/refdiv.spice
 .include ../build/netlist/bias.spice
-.param vdd=3.3 dvdd=1.2
 * Tighten chgtol, because with the default the run stops with 'timestep too small'
 * at the 0.6 V step at ss, 125 C.
 .options method=gear reltol=1e-4 chgtol=1e-16

@@ -1,6 +1,7 @@
 Conversion of eight DC taps
 
 .include ../spice/adc_analog.spice
+.include tap.spice
 .include ../spice/sar_logic_cosim.spice
 
 * Supplies and reference
@@ -23,8 +24,7 @@ vsource source 0 pwl(0 0.25 {move} 0.25 {move + 20n} 0.892857
 + {move + 3u} 2.178571 {move + 3.02u} 2.821429 {move + 4u} 2.821429 {move + 4.02u} 3.464286
 + {move + 5u} 3.464286 {move + 5.02u} 4.107143 {move + 6u} 4.107143 {move + 6.02u} 4.75
 + {move + 7u} 4.75 {move + 7.02u} 1.2844 {move + 8u} 1.2844 {move + 8.02u} 3.725)
-xtap_top source tap 0 rppd w=0.5e-6 l=39e-6 b=0 m=1
-xtap_bottom tap 0 0 rppd w=0.5e-6 l=39e-6 b=0 m=1
+xtap source tap 0 tap_divider
 
 * Pins: 16 MHz clock with 1 ns edges through 50 Ohm, reset released at 100 ns, start held high
 vclock clock_pin 0 pulse(0 {dvdd} 0 1n 1n 30.25n 62.5n)

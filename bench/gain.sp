@@ -10,7 +10,7 @@ Driver open-loop gain against output level
 .include ../build/netlist/lvlshift.spice
 .include ../build/netlist/refdiv.spice
 .include ../build/netlist/bias.spice
-.param vdd=3.3 dvdd=1.2
+.include tap.spice
 
 * Supply the rails and the reference pin
 vavdd avdd 0 {vdd}
@@ -26,14 +26,14 @@ vpd pd 0 0
 xbias avdd vss pd ib ib_cmp bias
 xcmpload ib_cmp ib_cmp avdd avdd sg13_hv_pmos w=10u l=1u ng=1 m=1
 
-* Drive the tap through 20k over 20k of rppd (10 kOhm Thevenin, tap = mon/2)
+* Drive the tap through the bench's 10 kOhm divider (tap = mon/2)
 vmon mon 0 dc 2.5
-xrs1 mon s1 vss rppd w=1e-6 l=38e-6 m=1 b=0
-xrs2 s1 vin vss rppd w=1e-6 l=38e-6 m=1 b=0
-xrs3 vin s2 vss rppd w=1e-6 l=38e-6 m=1 b=0
-xrs4 s2 vss vss rppd w=1e-6 l=38e-6 m=1 b=0
+xtap mon vin vss tap_divider
 
 xdrv avdd vss vin vcm out ib pd driver
+
+* Route from the driver to the switch
+xroute out vss cparasitic C=20f
 
 * Hold the switch on and the DAC at the sampling code (bot9 low)
 xshift dvdd on on_b dvdd avdd vss lvlshift

@@ -44,11 +44,23 @@ def least_gain(data):
     return gains[worst], levels[worst]
 
 
+def closed_gain_error(data):
+    # Fit out against the tap (half the source) inside the output range; the ideal slope is -1
+    tap = data[:, 0] / 2
+    out = data[:, 1]
+    inside = (out >= OUT_LOW) & (out <= OUT_HIGH)
+    if np.count_nonzero(inside) < 3:
+        raise WaveError("too few sweep points inside the output range")
+    slope = np.polyfit(tap[inside], out[inside], 1)[0]
+    return (-slope - 1) * 100
+
+
 def main():
     data = read_columns(os.path.join(run_dir(), "gain.txt"), 4)
     gain_db, level = least_gain(data)
     print("least gain at out %.3f V" % level)
     print("gain_db = %.2f" % gain_db)
+    print("closed_gain_error_pct = %.3f" % closed_gain_error(data))
 
 
 if __name__ == "__main__":

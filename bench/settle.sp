@@ -10,7 +10,7 @@ Driver settling into the DAC load
 .include ../build/netlist/lvlshift.spice
 .include ../build/netlist/refdiv.spice
 .include ../build/netlist/bias.spice
-.param vdd=3.3 dvdd=1.2
+.include tap.spice
 
 * Supply the rails and the reference pin
 vavdd avdd 0 {vdd}
@@ -26,15 +26,15 @@ vpd pd 0 0
 xbias avdd vss pd ib ib_cmp bias
 xcmpload ib_cmp ib_cmp avdd avdd sg13_hv_pmos w=10u l=1u ng=1 m=1
 
-* Drive the tap through 20k over 20k of rppd (10 kOhm Thevenin, tap = mon/2)
+* Drive the tap through the bench's 10 kOhm divider (tap = mon/2)
 * Step the tap from 0.25 V to 2.25 V at 50 ns and back at 550 ns
 vmon mon 0 pwl(0 0.5 50n 0.5 52n 4.5 550n 4.5 552n 0.5)
-xrs1 mon s1 vss rppd w=1e-6 l=38e-6 m=1 b=0
-xrs2 s1 vin vss rppd w=1e-6 l=38e-6 m=1 b=0
-xrs3 vin s2 vss rppd w=1e-6 l=38e-6 m=1 b=0
-xrs4 s2 vss vss rppd w=1e-6 l=38e-6 m=1 b=0
+xtap mon vin vss tap_divider
 
 xdrv avdd vss vin vcm out ib pd driver
+
+* Route from the driver to the switch
+xroute out vss cparasitic C=20f
 
 * Hold the switch on and the DAC at the sampling code (bot9 low)
 xshift dvdd on on_b dvdd avdd vss lvlshift

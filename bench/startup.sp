@@ -1,6 +1,7 @@
 Bias start-up after a supply ramp and after power-down
 
 .include ../spice/adc_analog.spice
+.include tap.spice
 
 * Supplies and reference
 vavdd avdd 0 pwl(0 0 2u {vdd})
@@ -11,8 +12,7 @@ cref vref 0 100n
 
 * Tap at mid-range through the 10 kOhm divider
 vsource source 0 2.5
-xtap_top source tap 0 rppd w=0.5e-6 l=39e-6 b=0 m=1
-xtap_bottom tap 0 0 rppd w=0.5e-6 l=39e-6 b=0 m=1
+xtap source tap 0 tap_divider
 
 * Controller levels through kit buffers: sampling code, switch closed, comparator idle
 vhigh high 0 {dvdd}

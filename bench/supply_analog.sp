@@ -1,6 +1,7 @@
 Supply current of the analog path over two conversions
 
 .include $ROOT/spice/adc_analog.spice
+.include $ROOT/bench/tap.spice
 .include $ROOT/spice/sar_logic_cosim.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
@@ -20,8 +21,7 @@ vbridge dvdd_bridge 0 {dvdd}
 * rising edges, start taken at 250 ns, then six sampling cycles
 .param first_sample=0.625u
 vsource source 0 pwl(0 0.25 {first_sample + 0.64u} 0.25 {first_sample + 0.66u} 4.75)
-xtap_top source tap 0 rppd w=0.5e-6 l=39e-6 b=0 m=1
-xtap_bottom tap 0 0 rppd w=0.5e-6 l=39e-6 b=0 m=1
+xtap source tap 0 tap_divider
 
 * Pins
 vclock clock_pin 0 pulse(0 {dvdd} 0 1n 1n 30.25n 62.5n)

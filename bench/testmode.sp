@@ -1,6 +1,7 @@
 Test mode: four forced codes against the converter's own end points
 
 .include ../spice/adc_analog.spice
+.include tap.spice
 .include ../spice/sar_logic_cosim.spice
 
 * Supplies and reference
@@ -24,8 +25,7 @@ vsource source 0 pwl(0 0.25 {move} 0.25 {move + edge} 4.75
 + {move + 3u} 0.634766 {move + 3u + edge} 1.865234 {move + 4u} 1.865234 {move + 4u + edge} 1.884766
 + {move + 5u} 1.884766 {move + 5u + edge} 3.115234 {move + 6u} 3.115234 {move + 6u + edge} 3.134766
 + {move + 7u} 3.134766 {move + 7u + edge} 4.365234 {move + 8u} 4.365234 {move + 8u + edge} 4.384766)
-xtap_top source tap 0 rppd w=0.5e-6 l=39e-6 b=0 m=1
-xtap_bottom tap 0 0 rppd w=0.5e-6 l=39e-6 b=0 m=1
+xtap source tap 0 tap_divider
 
 * Test pins: test_mode from the third conversion on; code bits 7, 8 and 9 as the codes need.
 * The controller takes test_mode on the edge that starts a conversion, so the pin rises in

@@ -8,6 +8,9 @@ xref vref vcm vss refdiv
 xbias avdd vss pd_a ib_drv ib_cmp bias
 xls_pd pd pd_a pd_b dvdd avdd vss lvlshift
 
+* Route from the driver to the switch, an estimate until the level above is drawn
+xroute out vss cparasitic C=20f
+
 * Sampling switch
 xls_sample sample on on_b dvdd avdd vss lvlshift
 xsw out top on on_b avdd vss tgate

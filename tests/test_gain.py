@@ -18,10 +18,12 @@ CASES = HERE / "cases"
 VCM = 1.25
 
 
-def write_case(directory, gain_db, out_low=0.05, out_high=2.45):
+def write_case(directory, gain_db, out_low=0.05, out_high=2.45, closed_gain=None):
     # Build the input from a known incremental gain, given in dB as a function of out
     sweep = np.linspace(0.1, 4.9, 481)
     out = np.linspace(out_high, out_low, len(sweep))
+    if closed_gain is not None:
+        out = 1.25 + closed_gain * (sweep / 2 - 1.25)
     gain = 10 ** (gain_db(out) / 20)
     step = np.diff(out) / (-gain[:-1] - gain[1:]) * 2
     differential = np.concatenate([[0.0], np.cumsum(step)])
@@ -42,8 +44,8 @@ class GainPost(unittest.TestCase):
     def tearDown(self):
         shutil.rmtree(self.directory)
 
-    def measure(self, gain_db, **limits):
-        write_case(self.directory, gain_db, **limits)
+    def measure(self, gain_db, **options):
+        write_case(self.directory, gain_db, **options)
         done = run(self.directory)
         self.assertEqual(done.returncode, 0, done.stderr)
         return figures(done.stdout)
@@ -60,6 +62,14 @@ class GainPost(unittest.TestCase):
     def test_worst_at_high_end(self):
         found = self.measure(lambda out: 86.0 - 20.0 * np.clip(out - 2.2, 0, None) / 0.2)
         self.assertAlmostEqual(found["gain_db"], 66.0, delta=0.3)
+
+    def test_closed_gain_short(self):
+        found = self.measure(lambda out: np.full_like(out, 80.0), closed_gain=-0.993)
+        self.assertAlmostEqual(found["closed_gain_error_pct"], -0.7, delta=0.01)
+
+    def test_closed_gain_long(self):
+        found = self.measure(lambda out: np.full_like(out, 80.0), closed_gain=-1.02)
+        self.assertAlmostEqual(found["closed_gain_error_pct"], 2.0, delta=0.01)
 
     def test_short_sweep_fails(self):
         write_case(self.directory, lambda out: np.full_like(out, 80.0), out_low=0.3)
