@@ -62,8 +62,11 @@ test: build
 	bash tests/run.sh
 	$(MAKE) signoff
 
+# Run every configuration, and fail at the end if any of them failed
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff:
-	for config in signoff/*.toml; do case $$config in *.limits.toml) continue;; esac; signoff run $$config -j $(JOBS) || exit 1; done
+	@status=0; for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || status=1; done; exit $$status
 
 clean:
 	rm -rf build
