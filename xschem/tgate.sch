@@ -17,6 +17,7 @@ C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=on}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=b}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
 T {minimum L; Ron under 1 kOhm with the PMOS at ss, -40 C, 2.7 V} 50 -20 0 0 0.2 0.2 {}
+T {channel charge about 10 fC, under 0.5 LSB of bend on 6 pF} 50 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 150 0 0 {name=MP1 l=0.4u w=16u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 120 0 0 {name=l5 lab=a}
 C {devices/lab_pin.sym} -20 150 0 0 {name=l6 lab=on_b}
@@ -24,25 +25,11 @@ C {devices/lab_pin.sym} 20 180 0 0 {name=l7 lab=b}
 C {devices/lab_pin.sym} 20 150 0 0 {name=l8 lab=avdd}
 T {about 2.7 times the NMOS width for equal Ron at mid-range,} 50 130 0 0 0.2 0.2 {}
 T {so the two channel charges partly cancel} 50 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 0 0 0 {name=MN2 l=0.45u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 320 -30 0 0 {name=l13 lab=b}
-C {devices/lab_pin.sym} 280 0 0 0 {name=l14 lab=on_b}
-C {devices/lab_pin.sym} 320 30 0 0 {name=l15 lab=b}
-C {devices/lab_pin.sym} 320 0 0 0 {name=l16 lab=vss}
-T {half-width dummy on the top plate, on while MN1 turns off,} 340 -20 0 0 0.2 0.2 {}
-T {takes back the half of MN1's channel charge that goes to the DAC} 340 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 150 0 0 {name=MP2 l=0.4u w=8u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 320 120 0 0 {name=l17 lab=b}
-C {devices/lab_pin.sym} 280 150 0 0 {name=l18 lab=on}
-C {devices/lab_pin.sym} 320 180 0 0 {name=l19 lab=b}
-C {devices/lab_pin.sym} 320 150 0 0 {name=l20 lab=avdd}
-T {half-width dummy for MP1: without the two dummies} 340 130 0 0 0.2 0.2 {}
-T {the hold step bent the transfer by 0.58 LSB at ff_cold} 340 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 900 0 0 0 {name=C1 model=cparasitic C=10f spiceprefix=X}
-C {devices/lab_pin.sym} 900 -30 0 0 {name=l9 lab=a}
-C {devices/lab_pin.sym} 900 30 0 0 {name=l10 lab=vss}
-T {wire from the driver} 930 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1100 0 0 0 {name=C2 model=cparasitic C=150f spiceprefix=X}
-C {devices/lab_pin.sym} 1100 -30 0 0 {name=l11 lab=b}
-C {devices/lab_pin.sym} 1100 30 0 0 {name=l12 lab=vss}
-T {DAC top-plate routing over the 32 x 32 array, 2.3% of it} 1130 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 400 0 0 0 {name=C1 model=cparasitic C=10f spiceprefix=X}
+C {devices/lab_pin.sym} 400 -30 0 0 {name=l9 lab=a}
+C {devices/lab_pin.sym} 400 30 0 0 {name=l10 lab=vss}
+T {wire from the driver} 430 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 600 0 0 0 {name=C2 model=cparasitic C=150f spiceprefix=X}
+C {devices/lab_pin.sym} 600 -30 0 0 {name=l11 lab=b}
+C {devices/lab_pin.sym} 600 30 0 0 {name=l12 lab=vss}
+T {DAC top-plate routing over the 32 x 32 array, 2.3% of it} 630 -10 0 0 0.2 0.2 {}
