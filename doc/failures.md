@@ -33,6 +33,17 @@ when the output never entered the 1 LSB band. It now fails in that case.
 every vector unless `wr_singlescale` is set, so the measurement scripts read the wrong
 columns. Every deck now sets `wr_singlescale` and `wr_vecnames`.
 
+## Sampling switch
+
+**Top-plate dummies bent the transfer.** Half-width dummy transistors on the top plate, on
+while the switch turns off, cut the hold step's bend from 0.58 to 0.08 LSB at ff_cold in the
+hold-step bench, which reads the top plate just after the switch opens. In a conversion the top
+plate then returns to vcm, and the dummies' channel charge follows it, so the switch's own
+charge stays in the code and the dummies add a MOS capacitance that turns off below about 1 V.
+The convert bench at ff_cold gave 2.0 LSB with the dummies against 1.14 LSB without. The
+dummies were removed. A small-signal sweep of the top plate's capacitance with the switch open
+shows the remaining bend from the parasitic capacitance alone at 0.21 LSB at ff_cold.
+
 ## Comparator
 
 **Time step too small at ss_hot.** The regenerating latch stopped the transient with
@@ -76,6 +87,13 @@ the record (function = 0 with seven codes). The decks now use 625 ns.
 d_cosim, ngspice printed only a warning and ran with every bridge output low, so the deck
 completed with no conversion. The path now comes from signoff's `$ROOT`, and a run without
 conversions fails the function row because the measurement counts the done pulses.
+
+**Tap divider unlike the driver's resistors.** The convert, testmode, startup and supply
+decks drew the 10 kOhm tap divider from 0.5 um rppd, while the driver's input and feedback
+resistors are 1 um wide. At tt the driver output sat 8.1 mV below 2.5 V - tap at a tap of
+0.125 V and 7.2 mV above at 2.375 V, and the convert bench read 1.71 LSB at ff_cold. Every deck
+now drives vin through one divider subcircuit (bench/tap.spice) of 1 um by 38 um pieces, the
+same as RIN. The convert bench at ff_cold then read 1.14 LSB.
 
 **Expected INL of ideal codes.** The first test of the convert measurement expected an INL
 near zero for ideal codes. Rounding alone leaves up to 1 LSB against the line through the end
