@@ -11,11 +11,34 @@ gain. The cascodes of the summing stage were lengthened and its current split re
 raised the first stage to about 58 dB and the driver to 79.5 dB at tt.
 
 **Slew rate unequal in the two directions.** The falling edge was limited by the sources that
-feed the class-AB control nodes. Both top sources were raised to 60 uA, which brought the two
-slew rates together (79 V/us at tt).
+feed the class-AB control nodes. Both top sources were raised to the tail current, which
+brought the two slew rates together (79 V/us at tt in the first cut, with 60 uA).
 
-**Quiescent current too high.** The translinear loop set 289 uA in the output devices, above
-the 150 to 250 uA target. The replica ratio was set to 7.5, which gives 205 uA.
+**Quiescent current too high.** The translinear loop of the first cut set 289 uA in the output
+devices, above the 150 to 250 uA target. Its replica ratio was raised until the loop gave about
+205 uA at tt, which the present design keeps.
+
+**Cascodes in triode at ff_hot.** At ff, 2.7 V, 125 C the first cut gave 44.5 dB of open-loop
+gain at out = 0.1 V. Both cascode pairs of the summing stage were in triode (MP5 and MP6 with
+0.1 to 0.16 V across them against 0.29 to 0.35 V of Vdsat, MN4 with 0.11 to 0.16 V against
+0.21 V), because the bias diodes MB4 and MB6 ran in strong inversion and their Vgs grew at hot
+much faster than the Vdsat they had to leave room for. The cascode biases are now replicas of MN4
+and MP6 at the same current density, standing on 20 kOhm of rppd (RB1, RB2), so the fold nodes
+and the top sources sit ib x 20 kOhm from their rails and follow Vdsat over the corners.
+
+**Summing stage short of gain at ff_hot.** With the cascodes saturated, the gain at ff_hot
+was still about 64 dB, because the stack under the output NMOS's gate (0.50 to 0.56 V there)
+could not hold two saturated devices at their current density. The summing stage now runs
+45 uA branches in wider devices (MN1 and MN2 220 um, MN3 and MN4 200 um), and the output NMOS
+is 450 um wide to stay near weak inversion at out = 0.1 V. The least gain is 68.1 dB at ff_hot.
+
+**Phase margin 58.9 degrees at ff_cold.** Lengthening the summing mirror for gain put the pole
+at its gate node too low. MN1 and MN2 are now 1.25 um long, which gave back about 3 degrees
+for about 1 dB of gain.
+
+**Slew 40.4 V/us at ss_cold.** The wider output devices add gate-drain capacitance to the
+Miller capacitors. The Miller capacitors are now 0.26 pF each and the degeneration 1.2 kOhm,
+which gives 42.1 V/us.
 
 **Gain read at the wrong output levels.** The gain bench first took the least gain over the
 whole sweep, including points outside 0.1 to 2.4 V where the output stage leaves saturation.
