@@ -11,15 +11,15 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 JOBS ?= $(shell nproc)
 
-.PHONY: all build netlists logic convert test signoff tools clean
+.PHONY: all build netlists logic layout layout-png convert test signoff crossings tools clean
 
 all: build convert
 
-build: tools netlists logic
+build: tools netlists logic layout
 
 # Stop early on a missing tool or kit
 tools:
-	@for tool in xschem ngspice iverilog vvp yosys signoff $(PYTHON); do \
+	@for tool in xschem ngspice magic iverilog vvp yosys signoff $(PYTHON); do \
 	  command -v $$tool >/dev/null || { echo "make: $$tool is not installed" >&2; exit 1; }; done
 	@test -f $(XSCHEMRC) || { echo "make: the IHP SG13G2 kit is not under PDK_ROOT=$(PDK_ROOT)" >&2; exit 1; }
 
@@ -53,6 +53,24 @@ build/netlist/%.spice: xschem/%.sch
 	  -o $(abspath $(@D)) -N $(@F) $<
 	@grep -q '^\.subckt $*' $@ || { echo "make: $@ has no .subckt $*" >&2; rm -f $@; exit 1; }
 
+# Draw the driver in Magic. Magic stays at its prompt after a Tcl error, so it
+# reads from /dev/null and the log must hold the script's last line.
+LAYOUT := build/layout/driver.gds
+
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/driver.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc layout/driver.tcl \
+	  </dev/null >$(@D)/magic.log 2>&1
+	@grep '^driver: wrote' $(@D)/magic.log || { tail -n 20 $(@D)/magic.log >&2; \
+	  echo "make: layout/driver.tcl stopped early; see $(@D)/magic.log" >&2; rm -f $@; exit 1; }
+
+# Picture of the layout for the documents (not run in CI)
+layout-png: $(LAYOUT)
+	$(PYTHON) layout/png.py $(LAYOUT) doc/driver_layout.png
+
 # Convert the eight DC taps at tt and print their codes
 convert: build
 	signoff sim signoff/adc.toml convert --corner tt | tee build/convert_tt.log
@@ -67,6 +85,16 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 signoff:
 	@status=0; for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || status=1; done; exit $$status
+
+# Run the crossings that the locked corners leave out, once, outside CI, and record them in
+# doc/crossings.md. A missed row is recorded and fails the target.
+CROSSINGS := sf_cold_2v7,sf_cold_3v6,sf_hot_2v7,sf_hot_3v6,fs_cold_2v7,fs_cold_3v6,fs_hot_2v7,fs_hot_3v6,ff_wcs_hot,ff_wcs_cold,ss_bcs_hot,ss_bcs_cold
+
+crossings: build
+	@mkdir -p build/crossings
+	-signoff sim bench/crossings.toml gain loop settle holdstep comparator startup --corner $(CROSSINGS) -j $(JOBS) --out build/crossings/blocks > build/crossings/blocks.log 2>&1
+	-signoff sim bench/crossings.toml convert --corner ss_cold_3v6,sf_cold_3v6 -j $(JOBS) --out build/crossings/converter > build/crossings/converter.log 2>&1
+	$(PYTHON) bench/crossings_doc.py
 
 clean:
 	rm -rf build
