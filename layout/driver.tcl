@@ -50,8 +50,8 @@ set sizes {
     RIN  r vin    inn    -      vss   1    38   1
     RF1  r out    fbm    -      vss   1    38   1
     RF2  r fbm    inn    -      vss   1    38   1
-    RB1  r vbnr   vss    -      vss   1    76   1
-    RB2  r avdd   vbpr   -      vss   1    80   1
+    RB1  r vbnr   vss    -      vss   1    66   1
+    RB2  r avdd   vbpr   -      vss   1    66   1
     CM1  c ga     out    -      -     13   13   1
     CM2  c gb     out    -      -     13   13   1
 }

@@ -17,10 +17,10 @@ C {devices/lab_pin.sym} -20 -850 0 0 {name=l2 lab=ib}
 C {devices/lab_pin.sym} 20 -820 0 0 {name=l3 lab=ib}
 C {devices/lab_pin.sym} 20 -850 0 0 {name=l4 lab=avdd}
 T {ib diode, Vov 0.1 V: copies in 10 uA units need 0.15 V} 40 -810 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 -600 0 0 {name=RB2 w=1e-6 l=80e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 -600 0 0 {name=RB2 w=1e-6 l=66e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 -630 0 0 {name=l5 lab=avdd}
 C {devices/lab_pin.sym} 0 -570 0 0 {name=l6 lab=vbpr}
-T {20 kOhm: top sources keep ib x RB2 across them} 40 -560 0 0 0.2 0.2 {}
+T {17 kOhm: top sources keep ib x RB2 across them; 67 dB at ff_hot with ib 12% high} 40 -560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -350 0 0 {name=MB6 l=1u w=36u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 -380 0 0 {name=l7 lab=vbpr}
 C {devices/lab_pin.sym} -20 -350 0 0 {name=l8 lab=vbpc}
@@ -57,10 +57,10 @@ C {devices/lab_pin.sym} 680 400 0 0 {name=l28 lab=vbnc}
 C {devices/lab_pin.sym} 720 430 0 0 {name=l29 lab=vbnr}
 C {devices/lab_pin.sym} 720 400 0 0 {name=l30 lab=vss}
 T {replica of MN4 at its current density} 740 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 700 650 0 0 {name=RB1 w=1e-6 l=76e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 700 650 0 0 {name=RB1 w=1e-6 l=66e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 700 620 0 0 {name=l31 lab=vbnr}
 C {devices/lab_pin.sym} 700 680 0 0 {name=l32 lab=vss}
-T {20 kOhm: fold nodes sit ib x RB1 above vss} 740 690 0 0 0.2 0.2 {}
+T {17 kOhm: fold nodes sit ib x RB1 above vss, margin split between MN2 and MN4} 740 690 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 -850 0 0 {name=MT l=1u w=135u ng=15 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -880 0 0 {name=l33 lab=avdd}
 C {devices/lab_pin.sym} 1180 -850 0 0 {name=l34 lab=ib}
