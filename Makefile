@@ -11,11 +11,11 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 JOBS ?= $(shell nproc)
 
-.PHONY: all build netlists logic layout layout-png convert test signoff crossings tools clean
+.PHONY: all build netlists logic layout extracted layout-png convert test signoff crossings tools clean
 
 all: build convert
 
-build: tools netlists logic layout
+build: tools netlists logic layout extracted
 
 # Stop early on a missing tool or kit
 tools:
@@ -66,6 +66,17 @@ $(LAYOUT): layout/driver.tcl
 	  </dev/null >$(@D)/magic.log 2>&1
 	@grep '^driver: wrote' $(@D)/magic.log || { tail -n 20 $(@D)/magic.log >&2; \
 	  echo "make: layout/driver.tcl stopped early; see $(@D)/magic.log" >&2; rm -f $@; exit 1; }
+
+# Extract the driver with Magic through signoff, then merge its parallel fingers into
+# multi-finger devices, because the converter decks cost twice as much with one PSP
+# instance a finger
+EXTRACTED := build/layout/driver_extracted.spice
+
+extracted: $(EXTRACTED)
+
+$(EXTRACTED): $(LAYOUT) build/netlist/driver.spice layout/merge.py
+	signoff extract layout/extract.toml driver
+	$(PYTHON) layout/merge.py build/extracted/driver.spice $@
 
 # Picture of the layout for the documents (not run in CI)
 layout-png: $(LAYOUT)

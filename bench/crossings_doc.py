@@ -99,7 +99,8 @@ def main():
     text = ["# Crossings", "",
             "The locked corners leave out the crossings that the specification's ranges allow. The cases",
             "below were run once by `make crossings`, which runs `signoff sim` on bench/crossings.toml with",
-            f"the locked rows of the converter. Every figure is from the schematic netlists, run on {stamp}.",
+            f"the locked rows of the converter. The driver is its extracted layout and every other block its",
+            f"schematic netlist, run on {stamp}.",
             "This file is written by bench/crossings_doc.py from those runs.", "",
             "## Cases", "", corner_table(config), ""] + parts
     if missed:
