@@ -102,9 +102,15 @@ def main():
             f"the locked rows of the converter. The driver is its extracted layout and every other block its",
             f"schematic netlist, run on {stamp}.",
             "This file is written by bench/crossings_doc.py from those runs.", "",
+            "Rows that name their own supply (the driver's gain at 2.7 V, the comparator at 2.7 and",
+            "3.6 V) run at that supply in every case, so their figures repeat between the two supply",
+            "ends of a case. The status column is signoff's own wording.", "",
             "## Cases", "", corner_table(config), ""] + parts
-    if missed:
-        text += ["## Rows missed", "", "Each row below was missed, or could not be judged, at a crossing.", ""]
+    text += ["## Rows missed", ""]
+    if not missed:
+        text += ["None. Every row was met in every case."]
+    else:
+        text += ["Each row below was missed, or could not be judged, at a crossing.", ""]
         text += [f"- {line.strip(' |').split(' | ')[0]}: {line.strip(' |').split(' | ')[2]} at {line.strip(' |').split(' | ')[4]}" for line in missed]
     TARGET.write_text("\n".join(text) + "\n")
     print(f"crossings: wrote {TARGET}")

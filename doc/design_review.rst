@@ -119,3 +119,118 @@ the specification was eased for any of them.
        datasheet lists them.
      - convert bench at every corner
      - done: offset -11.9 to -12.9 LSB and gain error +2.3 to +2.4% over the four corners (schematic, signoff run, 2026-12-25), listed in the datasheet.
+
+Review of the first cut
+=======================
+
+The first cut of the whole converter was read as netlists and run at points that CI did not
+cover: a clean clone through CI, loop gain by double injection at the driver's output at four
+corners, eight taps at ff, 2.7 V, 125 C, and two mismatch samples of the convert bench at tt.
+The findings and their fixes are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 16 16
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R1
+     - At ff, 2.7 V, 125 C the driver's open-loop gain was about 48 dB with the output at
+       0.125 V, against 66 dB. Both cascode pairs of the summing stage were in triode there,
+       and the summing stage was short of gain at mid-range as well.
+     - high
+     - Corner ff_hot added. Cascode biases made replicas of the cascodes standing on rppd drops,
+       summing stage at lower current density, output NMOS widened (doc/failures.md, Driver).
+     - row driver_gain at all five corners
+     - GAIN_STATUS
+   * - R2
+     - The convert, testmode and startup decks drew the tap divider from 0.5 um rppd against the
+       driver's 1 um resistors, a closed-loop gain 0.7% short at tt.
+     - medium
+     - One divider subcircuit of 1 um by 38 um pieces (bench/tap.spice) in every deck that drives
+       vin. The gain bench prints the closed-loop gain error.
+     - gain bench, figure closed_gain_error_pct; convert bench, gain_error_pct
+     - CLOSED_STATUS
+   * - R3
+     - The conversion row had 0.29 LSB of margin at ff_cold (1.71 LSB), and two mismatch samples
+       at tt gave 1.14 and 1.29 LSB.
+     - medium
+     - The tap divider of R2 took ff_cold from 1.71 to 1.14 LSB. The hold-step bench prints the
+       switch's own bend at nine levels (0.43 LSB at tt, 0.58 LSB at ff_cold), and a
+       capacitance sweep puts the top plate's parasitic bend at 0.21 LSB at ff_cold. Dummy
+       switches on the top plate were tried and removed, because they bent the transfer by
+       2 LSB (doc/failures.md, Sampling switch).
+     - rows conversion and conversion_mismatch; stretch row hold_step_bend
+     - INL_STATUS
+   * - R4
+     - The driver's, comparator's and level shifters' schematics were typed out by scripts,
+       although they are not regular.
+     - low
+     - The schematics are the sources, with devices in signal-flow order and each size's reason
+       beside its device. Only the DAC array keeps its generator.
+     - reading
+     - done: xschem/driver_gen.py and xschem/comparator_gen.py are removed.
+   * - R5
+     - The loop bench takes the loop gain from the closed-loop response. Double injection at
+       the output agreed within 1 degree at tt and ff_cold.
+     - none
+     - none
+     - the review's run
+     - closed
+
+Review of the driver's cascode bias
+===================================
+
+The replica cascode bias of R1 is a change of the driver's architecture, so its plan was
+reviewed by a reviewer who had no part in it, with the specification and the plan. The plan was
+written before the change was built, and the review ran beside the last sizing steps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 16 16
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - B1
+     - The drop ib x R follows a random error of ib in full, while Vdsat follows its square
+       root. At ff_hot, out = 0.1 V, 3 of 200 fixed-seed mismatch samples gave 65.35 to
+       65.90 dB, and ib 12% high gave 65.24 dB. The margin of MP6 fell from 0.052 to 0.016 V.
+     - high
+     - RB1 and RB2 shortened from 20 to 17 kOhm (76 and 80 um to 66 um), which splits the
+       headroom evenly between each stack's two devices (least margins at ff_hot 0.055 to
+       0.080 V on the lower devices and 0.068 to 0.094 V on the cascodes).
+     - row driver_gain; a 100-sample run of the gain bench at ff_hot (not in CI)
+     - fixed: 67.06 to 68.98 dB over 100 fixed-seed samples at ff_hot (seed 7), 67.07 dB with
+       ib 12% high, 68.32 dB nominal (schematic, signoff sim, 2026-12-25).
+   * - B2
+     - The plan gave the gain's sensitivity to the cascode biases as 0.3 dB for 40 mV. It is
+       +0.3 dB one way and -1.5 dB the other at ff_hot.
+     - low
+     - none to the circuit: the figure behind B1, which the fix of B1 addresses.
+     - the review's run
+     - closed
+   * - B3
+     - The plan's headroom table left out MP5, the mirror-side PMOS cascode, which had the least
+       margin of all cascodes at ff_hot (0.039 V).
+     - low
+     - With RB2 at 17 kOhm the top sources sit higher, which gives MP5 0.094 V at ff_hot.
+     - operating point of the gain deck at ff_hot
+     - fixed (hand run of the gain deck at ff_hot, 2026-12-25).
+   * - B4
+     - Architecture targets not met: 68.3 dB against the 70 dB aim at ff_hot; 48.9 dB from
+       the first stage at out = 2.4 V against 50 dB; output quiescent current 128 uA at
+       ss_cold and 282 uA at ff_hot against 150 to 250 uA.
+     - low
+     - none yet. The locked row holds with 2.3 dB of margin and its mismatch spread stays above
+       67 dB. The quiescent current follows the bias current, which spans 7.6 to 15.9 uA over
+       the corners, and the translinear loop holds it nearly in proportion.
+     - row driver_gain; the driver's operating points
+     - open: targets recorded as missed; no row binds them.
