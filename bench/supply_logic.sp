@@ -39,12 +39,13 @@ xls_dac2 dac2 trial2 trial2_b dvdd_load avdd_load 0 lvlshift
 xls_dac1 dac1 trial1 trial1_b dvdd_load avdd_load 0 lvlshift
 xls_dac0 dac0 trial0 trial0_b dvdd_load avdd_load 0 lvlshift
 
-* Integrate with trap and step in 1 ns at most. With gear the run stops with 'timestep too
-* small' at a clock edge (at 0.34 to 1.5 us for steps of 1 to 5 ns, with itl4=40 too).
+* Integrate with trap and step in 0.5 ns at most. With gear the run stops with 'timestep too
+* small' at a clock edge (at 0.34 to 1.5 us for steps of 1 to 5 ns, with itl4=40 too), and trap
+* with 1 ns steps stopped the same way at 1.59 us on one replayed record.
 * Stop just after the second done.
 .options method=trap reltol=1e-4 klu
 .save i(vdvdd) v(done)
-.tran 1n 2.3u
+.tran 0.5n 2.3u
 
 .control
 set num_threads=1

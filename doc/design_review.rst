@@ -37,7 +37,7 @@ the specification was eased for any of them.
        channel charge is about a third of the 300 Ohm switch's. INL budget split between
        rounding, switch charge, driver gain and DAC mismatch.
      - row conversion at every corner
-     - met on the schematic at all four corners: 0.57 to 1.71 LSB, worst at ff_cold (signoff run, 2026-12-25). The switch's charge alone is not yet printed, because the model's hold-step characterisation is not built.
+     - met at all five corners: 0.57 to 1.14 LSB, worst at tt and ff_cold (signoff run, 2026-12-25). The hold-step bench prints the switch's own bend, 0.33 to 0.57 LSB, which is above its 0.5 LSB budget at ff_cold (see R3).
    * - 3
      - The driver's gain was budgeted at mid-range, but the row binds at out = 0.1 and 2.4 V.
        At 0.1 V and 125 C the output NMOS gives at most about 22 dB, so a driver with 72 dB at
@@ -46,7 +46,7 @@ the specification was eased for any of them.
      - At least 70 dB at out = 0.1 and 2.4 V with avdd 2.7 V at every corner, with at least
        50 dB from the first stage.
      - row driver_gain at every corner
-     - open: 79.5 dB at tt, 82.6 dB at ff_cold and 85.5 dB at ss_cold, but 62.6 dB at ss_hot with the output at 0.1 V, below 66 dB (schematic, signoff run, 2026-12-25). Listed as pending.
+     - met at all five corners: 68.4 dB at ff_hot to 83.8 dB at ss_cold, the least gain at out = 0.1 V at every corner (extracted driver, signoff run, 2026-12-25). The 70 dB aim is missed at ff_hot (see R1 and B4).
    * - 4
      - The settling budget used 70 ns of slew where 2 V at 25 V/us takes 80 ns, and a single
        pole. At the 55 degree floor the loop settles in 269 ns against 250 ns, and the DAC is
@@ -54,7 +54,7 @@ the specification was eased for any of them.
      - medium
      - Slew at least 40 V/us, unity-gain frequency at least 20 MHz, driver budget 500 uA.
      - row driver_settling at every corner, on the extracted driver once drawn
-     - met on the schematic: 50 to 86.5 ns, worst at ss_cold, slew 52 to 88 V/us (signoff run, 2026-12-25). Not yet on an extracted driver, which is pending.
+     - met on the extracted driver: 71.6 to 105.6 ns, worst at ss_hot, slew 41.7 to 93.9 V/us (signoff run, 2026-12-25).
    * - 5
      - The level shifter was sized at ss, -40 C and 2.7 V only. With avdd 3.6 V and dvdd
        1.08 V the cross-coupled PMOS is 1.6 to 2.2 times stronger against the same weak NMOS,
@@ -63,7 +63,7 @@ the specification was eased for any of them.
      - Shifter sized at ss and sf, -40 C, avdd 3.6 V, dvdd 1.08 V. The comparator row, whose
        strobe passes through a shifter, runs at avdd 2.7 and 3.6 V at every corner.
      - row comparator_resolve at ss_cold with avdd 3.6 V; make crossings
-     - met on the schematic: the comparator resolves within 1.1 to 2.9 ns through its shifter at every corner with avdd 2.7 and 3.6 V, 2.3 ns at ss_cold with 3.6 V (signoff run, 2026-12-25). make crossings is not built yet (pending).
+     - met on the schematic: the comparator resolves within 1.1 to 2.9 ns through its shifter at every corner with avdd 2.7 and 3.6 V, 2.3 ns at ss_cold with 3.6 V (signoff run, 2026-12-25). make crossings ran it at sf and fs with dvdd 1.08 V, and the whole converter at ss and sf, -40 C, avdd 3.6 V, dvdd 1.08 V, and every row was met (doc/crossings.md).
    * - 6
      - In test mode the forced code was applied on the edge that opens the sampling switch.
        With separate level shifters nothing orders the two, and 0.5 ns of overlap leaks about
@@ -89,7 +89,7 @@ the specification was eased for any of them.
      - The edge error is measured against the line through the converter's own end points,
        found in the same run.
      - row test_mode_edges
-     - met at tt on the schematic: 0.61 LSB against the end-point line (testmode bench, signoff sim at tt, 2026-12-25).
+     - met at tt: 0.67 LSB against the end-point line (testmode bench, signoff run, 2026-12-25).
    * - S1
      - No bench resolves a small input straight after a large one. At a tap of 1.874 V bit 9
        leaves -624 mV on the comparator and bit 8 then +1 mV. If 10 mV of the old overdrive
@@ -100,7 +100,7 @@ the specification was eased for any of them.
        before the measured strobe, for both signs (figure recover_ns, the project's row
        comparator_recovery, 30 ns).
      - row comparator_recovery at every corner and both supplies
-     - met on the schematic: recover_ns 1.1 to 2.9 ns at every corner and both supplies, and the convert bench's two taps beside codes 256 and 768 land within 1.8 LSB of the line at every corner (signoff run, 2026-12-25). The model's comparator has no memory of the previous decision yet; it is not built.
+     - met: recover_ns 1.1 to 2.9 ns at every corner and both supplies, and the convert bench's two taps beside codes 256 and 768 land within 0.62 LSB of the line at every corner (signoff run, 2026-12-25). The model's comparator has no memory of the previous decision yet; it is not built.
    * - S2
      - After power-down, with start held high, the controller raises done 1 us after pd falls,
        long before the bias and the driver have settled, so the first conversions give wrong
@@ -110,7 +110,7 @@ the specification was eased for any of them.
        measures the time from pd falling to a driver output settled within 1 LSB (figure
        wake_us).
      - startup bench, figure wake_us
-     - met on the schematic: wake_us 0.14 to 0.19 us over the four corners (signoff run, 2026-12-25). The datasheet asks for start to stay low for 1 us after pd falls.
+     - met: wake_us 0.24 to 0.36 us over the five corners (signoff run, 2026-12-25). The datasheet asks for start to stay low for 1 us after pd falls.
    * - S3
      - Untrimmed offset and gain are never reported, though the top-plate parasitic alone can
        put the code at a tap of 2.375 V about 23 LSB high.
@@ -118,7 +118,7 @@ the specification was eased for any of them.
      - The convert bench also reports offset_lsb and gain_error_pct, without a limit, and the
        datasheet lists them.
      - convert bench at every corner
-     - done: offset -11.9 to -12.9 LSB and gain error +2.3 to +2.4% over the four corners (schematic, signoff run, 2026-12-25), listed in the datasheet.
+     - done: offset -17.3 to -16.3 LSB and gain error +3.1 to +3.2% over the five corners, and -17.4 to -15.2 LSB and +2.9 to +3.3% in the two mismatch samples at tt (signoff run, 2026-12-25), listed in the datasheet.
 
 Review of the first cut
 =======================
@@ -146,7 +146,7 @@ The findings and their fixes are below.
      - Corner ff_hot added. Cascode biases made replicas of the cascodes standing on rppd drops,
        summing stage at lower current density, output NMOS widened (doc/failures.md, Driver).
      - row driver_gain at all five corners
-     - GAIN_STATUS
+     - met at all five corners: 68.4 dB at ff_hot to 83.8 dB at ss_cold on the extracted driver, and 68.3 dB at ff_hot on the schematic (signoff run and signoff sim, 2026-12-25). The 70 dB aim is missed at ff_hot (B4).
    * - R2
      - The convert, testmode and startup decks drew the tap divider from 0.5 um rppd against the
        driver's 1 um resistors, a closed-loop gain 0.7% short at tt.
@@ -154,7 +154,7 @@ The findings and their fixes are below.
      - One divider subcircuit of 1 um by 38 um pieces (bench/tap.spice) in every deck that drives
        vin. The gain bench prints the closed-loop gain error.
      - gain bench, figure closed_gain_error_pct; convert bench, gain_error_pct
-     - CLOSED_STATUS
+     - done: the closed-loop gain error is -0.005% at tt and -0.011% at ff_hot (gain bench, signoff run, 2026-12-25).
    * - R3
      - The conversion row had 0.29 LSB of margin at ff_cold (1.71 LSB), and two mismatch samples
        at tt gave 1.14 and 1.29 LSB.
@@ -165,7 +165,7 @@ The findings and their fixes are below.
        switches on the top plate were tried and removed, because they bent the transfer by
        2 LSB (doc/failures.md, Sampling switch).
      - rows conversion and conversion_mismatch; stretch row hold_step_bend
-     - INL_STATUS
+     - met with 0.86 LSB of margin: 0.57 to 1.14 LSB over the five corners, and 1.00 and 1.29 LSB in the two mismatch samples at tt (signoff run, 2026-12-25). The switch's own bend stays above its 0.5 LSB budget at ff_cold (0.57 LSB, stretch row hold_step_bend).
    * - R4
      - The driver's, comparator's and level shifters' schematics were typed out by scripts,
        although they are not regular.

@@ -67,8 +67,8 @@ def main():
     parser.add_argument("--startup", default="build/signoff/adc.sim.startup/spec", help="spec folder of a startup run")
     parser.add_argument("--name", default="signoff sim --corner tt", help="the run, for the titles")
     args = parser.parse_args()
-    transfer(Path(args.convert) / "convert" / "tt" / "convert.txt", 1.2, HERE / "transfer_tt.png", f"convert bench, schematic, tt ({args.name})")
-    startup(Path(args.startup) / "startup" / "tt" / "startup.txt", HERE / "startup_tt.png", f"startup bench, schematic, tt ({args.name})")
+    transfer(Path(args.convert) / "convert" / "tt" / "convert.txt", 1.2, HERE / "transfer_tt.png", f"convert bench, tt, driver extracted ({args.name})")
+    startup(Path(args.startup) / "startup" / "tt" / "startup.txt", HERE / "startup_tt.png", f"startup bench, tt, driver extracted ({args.name})")
 
 
 if __name__ == "__main__":

@@ -37,58 +37,75 @@ are in [doc/design_review.rst](doc/design_review.rst), and the design failures m
 
 ## Results
 
-Every figure below comes from ngspice on the schematic netlists with estimated wire loads
-(no layout is extracted yet), in `signoff run signoff/adc.toml` on 2026-12-25, except the
-supply current and the test-mode edges, which come from `signoff sim signoff/adc.toml BENCH
---corner tt` on the same day. The corners are tt (3.3 V, 27 C), ss_hot (2.7 V, 125 C),
-ss_cold (2.7 V, -40 C) and ff_cold (3.6 V, -40 C).
+Every figure below comes from `signoff run signoff/adc.toml` and `signoff run
+signoff/driver.toml` on 2026-12-25, except the supply current, which comes from `signoff sim
+signoff/adc.toml supply --corner tt` on the same day, after a fix to the supply bench. The driver is simulated as its extracted layout
+(capacitance only, with its parallel fingers merged into multi-finger devices), and every other
+block as its schematic with estimated wire loads. The corners are tt (3.3 V, 27 C), ss_hot
+(2.7 V, 125 C), ss_cold (2.7 V, -40 C), ff_cold (3.6 V, -40 C) and ff_hot (2.7 V, 125 C).
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
 | Eight DC taps convert and rise (function) | 1 | 1 | 1 at every corner | met |
-| Distance from the end-code line, eight taps (conversion) | 2 LSB | 0.71 LSB | 1.71 LSB, ff_cold | met |
-| Taps beside codes 256 and 768, from the same line (project row) | 2 LSB | 0.02 LSB | 1.79 LSB, ff_cold | met |
-| Driver settling, 2 V step into the DAC | 250 ns | 65.5 ns | 86.5 ns, ss_cold | met on the schematic, layout pending |
-| Driver phase margin, three output levels | 55 deg | 67.0 deg | 64.9 deg, ff_cold | met on the schematic, layout pending |
-| Driver open-loop gain, out 0.1 to 2.4 V at 2.7 V | 66 dB | 79.5 dB | 62.6 dB, ss_hot | missed at ss_hot, pending |
+| Distance from the end-code line, eight taps (conversion) | 2 LSB | 1.14 LSB | 1.14 LSB, tt and ff_cold | met, 0.86 LSB of margin |
+| The same, two fixed-seed mismatch samples (project row) | 2 LSB | 1.00 and 1.29 LSB | tt only | met |
+| Taps beside codes 256 and 768, from the same line (project row) | 2 LSB | 0.39 LSB | 0.62 LSB, ff_hot | met |
+| Driver settling, 2 V step into the DAC (extracted) | 250 ns | 85.6 ns | 105.6 ns, ss_hot | met |
+| Driver phase margin, three output levels (extracted, both configurations) | 55 deg | 62.6 deg | 60.1 deg, ff_cold | met |
+| Driver open-loop gain, out 0.1 to 2.4 V at 2.7 V | 66 dB | 79.6 dB | 68.4 dB, ff_hot | met |
 | Comparator resolves 1.2 mV, avdd 2.7 and 3.6 V | 30 ns | 1.87 ns | 2.92 ns, ss_hot, 2.7 V | met |
 | Comparator recovers from 0.6 V of the other sign (project row) | 30 ns | 1.88 ns | 2.95 ns, ss_hot, 2.7 V | met |
-| Supply current at 1 MS/s | 1.0 mA | 0.604 mA | typical only | met |
-| Bias start-up after the ramp and after pd | 10 us | 0.12 us | 0.17 us, ss_cold | met |
-| Test-mode code edges against the end-point line (stretch) | 1 LSB | 0.61 LSB | typical only | met |
+| Supply current at 1 MS/s | 1.0 mA | 0.571 mA | typical only | met |
+| Bias start-up after the ramp and after pd | 10 us | 0.23 us | 0.33 us, ss_cold | met |
+| DAC's own DNL from its bit capacitances, 30 fixed-seed samples (project row) | 0.5 LSB | 0.36 LSB, worst sample | tt only | met |
+| Hold-step bend of the sampling switch (project stretch row) | 0.5 LSB | 0.43 LSB | 0.57 LSB, ff_cold | missed at ff_cold, gates nothing |
+| Test-mode code edges against the end-point line (stretch) | 1 LSB | 0.67 LSB | typical only | met |
+| Driver layout: DRC, LVS and extraction | no error, a match | | | met: 0 errors, 50 devices and 7 ports, 1495 fF of wiring |
+| LU.b tie distance and wide-metal spacing on the driver (project measurement) | 20 um, 0 | 11.8 um, 0 | | met in the project tests; open in signoff, which refuses the bench |
 | Model SNDR, model DNL, model against transistors | | | | model not built, pending |
 | Logic bench, reset test, slack and routing of the controller | | | | command benches not built, pending |
 
-The loop crosses at 12.0 to 20.1 MHz over the corners (15.9 MHz at tt), and the driver slews
-at 52 to 88 V/us. The untrimmed offset is -12.9 LSB and the gain error +2.4% at tt; the
-datasheet gives their spread and the way to correct codes with them. The items that are still
-open, with their reasons, are listed in signoff/pending, which CI prints.
+The loop crosses at 11.0 to 18.0 MHz over the corners (14.3 MHz at tt), and the driver slews
+at 41.7 to 93.9 V/us. The driver's gain was 68.3 dB at ff_hot on its schematic, and stays above
+67 dB over 100 fixed-seed mismatch samples there. The untrimmed offset is -16.3 LSB and the
+gain error +3.1% at tt; the datasheet gives their spread and the way to correct codes with them.
+`make crossings` ran the blocks at twelve more crossings of process, supply, temperature and
+passives, and the whole converter at two, and every row was met
+([doc/crossings.md](doc/crossings.md)). The items that are still open, with their reasons, are
+listed in signoff/pending, which CI prints.
 
 ## Using it
 
 You need the IHP SG13G2 PDK under `PDK_ROOT` (default /opt/pdk), ngspice 45 or later,
-xschem, Icarus Verilog, Yosys with read_slang, Python 3 with NumPy, and `signoff`, the
-project's sign-off command. `make` stops with a message when one of them is missing.
+xschem, Magic, Icarus Verilog, Yosys with read_slang, Python 3 with NumPy and the klayout
+module, and `signoff`, the project's sign-off command. `make` stops with a message when one of
+them is missing.
 
 ```
-make          # build the netlists and the controller, then convert eight DC taps at tt and print the codes
-make test     # what CI runs: the project's own tests, then signoff run signoff/adc.toml
+make          # build the netlists, the controller and the driver's layout, then convert eight DC taps at tt
+make test     # what CI runs: the project's own tests, then signoff run on every configuration in signoff/
 ```
 
 `make` prints the eight codes of the convert bench at the typical corner, which must rise
-with the tap. `make test` ends with the verdict of `signoff run`. Only SIGNOFF PASS is
+with the tap. `make test` ends with the verdicts of `signoff run` on signoff/adc.toml (the
+whole converter) and signoff/driver.toml (the drawn driver alone). Only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that every failure is on the list in signoff/pending, which CI
 prints, and the design is not yet signed off.
+
+`make crossings` runs the crossings that the locked corners leave out and rewrites
+doc/crossings.md; it takes about 25 minutes on 8 cores and is not part of CI. `make layout-png`
+redraws the picture of the layout in doc/driver_layout.png.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf schematics, with the generators of the DAC array, driver and comparator beside their output |
+| xschem/ | leaf schematics, with the generator of the DAC array beside its output |
 | spice/ | the analog top level and the d_cosim wrapper of the controller, hand-written |
 | rtl/ | the controller |
 | flow/ | synthesis script and netlist converter for the controller |
-| bench/ | ngspice decks and their measurement scripts |
-| signoff/ | the sign-off configuration, the copy of the locked limits and the pending list |
+| layout/ | the driver's Magic script, the merge of its extracted fingers, the kit-rule measurement and the layout picture |
+| bench/ | ngspice decks, their measurement scripts, the tap divider and the crossings' configuration |
+| signoff/ | the sign-off configurations, the copies of the locked limits and the pending list |
 | tests/ | tests of the measurement scripts, logic benches, test cases and planted faults |
-| doc/ | datasheet, design review and design failures |
+| doc/ | datasheet, design review, design failures, crossings, simulation cost and the plots |

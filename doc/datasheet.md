@@ -42,10 +42,11 @@ the controller is released on the second rising clock edge and takes start on th
 
 While pd is high the bias, the driver and the comparator draw no current, and the
 controller is held in reset. After pd falls, the bias restarts and the driver output settles
-within 1 LSB in 0.14 to 0.19 us over the four corners (figure wake_us of the startup bench).
-Hold start low for at least 1 us after pd falls, so that no conversion samples before the
-driver has settled. With start held high through power-down, the first sampling phase would
-end about 0.56 us after pd falls, which leaves little margin at corners not yet simulated.
+within 1 LSB in 0.24 to 0.36 us over the five corners (figure wake_us of the startup bench),
+and in at most 0.33 us at the twelve crossings of doc/crossings.md. Hold start low for at
+least 1 us after pd falls, so that no conversion samples before the driver has settled. With
+start held high through power-down, the first sampling phase would end about 0.56 us after pd
+falls, which leaves little margin.
 
 ## Test mode
 
@@ -58,39 +59,66 @@ the held top plate otherwise leaves the supply rails and the open switch conduct
 
 ## Performance
 
-The figures below come from `signoff run signoff/adc.toml` on 2026-12-25, on schematic
-netlists with estimated wire loads. The four corners are tt (3.3 V, 27 C), ss_hot (2.7 V,
-125 C), ss_cold (2.7 V, -40 C) and ff_cold (3.6 V, -40 C).
+The figures below come from `signoff run signoff/adc.toml` and `signoff run
+signoff/driver.toml` on 2026-12-25. The driver is simulated as its extracted layout
+(capacitance only), and the other blocks as schematics with estimated wire loads. The five
+corners are tt (3.3 V, 27 C), ss_hot (2.7 V, 125 C), ss_cold (2.7 V, -40 C), ff_cold (3.6 V,
+-40 C) and ff_hot (2.7 V, 125 C).
 
 | Figure | tt | Range over the corners | Limit |
 |---|---|---|---|
-| Codes of the eight taps 125 to 2375 mV | 39 174 309 444 579 714 848 983 | rise at every corner | rising |
-| Distance from the line through the end codes | 0.71 LSB | 0.57 to 1.71 LSB | 2 LSB |
-| Offset, untrimmed, at a tap of 0 V | -12.9 LSB | -12.9 to -11.9 LSB | none |
-| Gain error, untrimmed | +2.43% | +2.32 to +2.43% | none |
-| Supply current at 1 MS/s | 0.604 mA | tt only | 1.0 mA |
-| Test mode code-edge error | 0.61 LSB | tt only | 1 LSB (stretch) |
-| Wake-up after pd, driver within 1 LSB | 0.15 us | 0.14 to 0.19 us | none |
+| Codes of the eight taps 125 to 2375 mV | 36 172 308 444 580 715 851 986 | rise at every corner | rising |
+| Distance from the line through the end codes | 1.14 LSB | 0.57 to 1.14 LSB | 2 LSB |
+| The same, two mismatch samples at tt | 1.00 and 1.29 LSB | tt only | 2 LSB |
+| Offset, untrimmed, at a tap of 0 V | -16.3 LSB | -17.3 to -16.3 LSB | none |
+| Gain error, untrimmed | +3.08% | +3.08 to +3.19% | none |
+| DAC's own DNL from its bit capacitances, 30 mismatch samples | 0.04 to 0.36 LSB | tt only | 0.5 LSB |
+| Supply current at 1 MS/s | 0.571 mA | tt only | 1.0 mA |
+| Test mode code-edge error | 0.67 LSB | tt only | 1 LSB (stretch) |
+| Wake-up after pd, driver within 1 LSB | 0.26 us | 0.24 to 0.36 us | none |
 
-Of the 0.604 mA supply current, avdd takes 0.551 mA, vref 0.036 mA and dvdd 0.016 mA,
-almost all of the last in the controller.
+Of the 0.571 mA supply current, avdd takes 0.519 mA, vref 0.036 mA and dvdd 0.016 mA, almost
+all of the last in the controller. The supply figures come from `signoff sim signoff/adc.toml
+supply --corner tt` on 2026-12-25.
 
-Offset and gain come from the same eight conversions. Offset is the code that the line
-through the end codes gives at a tap of 0 V, less the ideal -0.5. Gain error is the slope of
-that line against the ideal 1024 codes per 2.5 V. The gain is high mainly because the
-top-plate parasitic attenuates the DAC steps against the sampled charge, and the offset
+In the two mismatch samples of the convert bench the offset was -17.4 and -15.2 LSB and the
+gain error +3.30 and +2.87%, so expect a spread of a few LSB and a few tenths of a percent
+from part to part. Offset and gain come from the same eight conversions. Offset is the code
+that the line through the end codes gives at a tap of 0 V, less the ideal -0.5. Gain error is
+the slope of that line against the ideal 1024 codes per 2.5 V. The gain is high mainly because
+the top-plate parasitic attenuates the DAC steps against the sampled charge, and the offset
 follows from that gain acting about mid-scale. You can turn a code into a tap voltage with
 tap = (code - offset + 0.5) x 2.5 V / (1024 x (1 + gain error)).
 
-No layout has been extracted yet.
+## Driver
+
+The driver alone, on its extracted layout with the DAC as its load:
+
+| Figure | tt | Range over the corners | Limit |
+|---|---|---|---|
+| Open-loop gain, out 0.1 to 2.4 V, avdd 2.7 V | 79.6 dB | 68.4 to 83.8 dB | 66 dB |
+| Phase margin, out 0.125, 1.25 and 2.375 V | 62.6 deg | 60.1 to 64.0 deg | 55 deg |
+| Loop crossing | 14.3 MHz | 11.0 to 18.0 MHz | none |
+| Settling of a 2 V step to 1 LSB at the top plate | 85.6 ns | 71.6 to 105.6 ns | 250 ns |
+| Slew rate | 63 V/us | 41.7 to 93.9 V/us | none |
+| Closed-loop gain error against -1 | -0.005% | -0.011 to -0.005% | none |
+
+The driver is drawn in 124.8 by 189.8 um (layout/driver.tcl): the NMOS devices and the
+resistors at the bottom inside a substrate ring, the input pair with its degeneration
+resistors in a common centroid in its own well in the middle, between the two Miller
+capacitors, and the PMOS devices at the top inside an n-well ring. The kit's DRC deck finds no
+error, LVS matches 50 devices and 7 ports, and the extracted wiring is 1495 fF. Every part of
+an N+ area lies within 11.8 um of a substrate tie, against 20 um (layout/rules.py).
+
+![Driver layout](driver_layout.png)
 
 ## Curves
 
 The transfer at tt below shows the ten conversions of the convert bench, and their distance
 from the line through the end codes of the eight-tap ladder. The second plot shows the avdd
 current and the driver output through the supply ramp and a 5 us power-down pulse at tt. Both
-come from `signoff sim signoff/adc.toml BENCH --corner tt` on 2026-12-25, on the schematic,
-and doc/plots.py draws them from those runs' records.
+come from the tt runs of `signoff run signoff/adc.toml` on 2026-12-25, with the driver
+extracted, and doc/plots.py draws them from those runs' records.
 
 ![Transfer at tt](transfer_tt.png)
 

@@ -56,6 +56,36 @@ when the output never entered the 1 LSB band. It now fails in that case.
 every vector unless `wr_singlescale` is set, so the measurement scripts read the wrong
 columns. Every deck now sets `wr_singlescale` and `wr_vecnames`.
 
+## Driver layout
+
+**Thick-oxide slivers.** Substrate-tie strips 0.3 um wide left ThickGateOx slivers 0.84 um
+wide between the rows (TGO.f). The strips are now 0.36 um wide.
+
+**Resistor ends short of Metal1 area.** The kit's rppd generator ends a 0.5 um wide resistor
+with Metal1 below the minimum area, and the first gate-via pads were too small as well (M1.d).
+The script adds larger Metal1 pads at both.
+
+**Jumpers on device vias.** Tie-strip jumpers landed on the vias of device stubs (M2.b,
+V2.b). The jumpers now skip any place within 0.7 um of a stub.
+
+**Jumpers on the wrong track.** A Tcl `dict filter` overwrote a loop variable, so jumpers were
+recorded on the wrong Metal3 track and left isolated vias (M3.d, M3.c1). The filter no longer
+writes to the loop variable.
+
+**Resistors missing in LVS.** Tcl integer division (1/2 = 0) gave empty rppd cells for the
+split degeneration resistors. The split is now computed in floating point.
+
+**EXTBlock on one resistor only.** Magic wrote only the first rectangle of a multi-rectangle
+EXTBlock mask hint. Each rppd cell now carries a hint of one rectangle.
+
+**Converter decks twice as slow with the drawn driver.** Magic extracts one device for each
+finger, so the extracted driver held 366 PSP instances where the schematic has 49 multi-finger
+devices. A convert run at tt took 24 min 20 s of CPU against 10 min on the schematic. The build
+now merges the parallel fingers of Magic's netlist (same nets, length and finger width) into
+multi-finger devices with summed areas and perimeters, and keeps every extracted capacitor
+(layout/merge.py). The convert run then took 10 min 10 s with the same ten codes, and the loop
+bench gave the same phase margin at tt (62.59 degrees) and a crossing 0.5% lower.
+
 ## Sampling switch
 
 **Top-plate dummies bent the transfer.** Half-width dummy transistors on the top plate, on
@@ -139,6 +169,12 @@ currents.
 controller's cells stopped with 'timestep too small' at a clock edge, with steps of 1, 2 and
 5 ns, with itl4=40 and with 20 fF on the clock pin. The trapezoidal method runs through, and
 its average current differs from the gear run's by 1.2% over the window that both covered.
+
+**Controller deck stopped at a clock edge again.** With the driver's new layout and sizes, the
+replayed comparator record changed, and the controller deck stopped with 'timestep too small'
+at a falling clock edge at 1.59 us, with trap and 1 ns steps. Without KLU it stopped at
+0.75 us, with reltol=1e-3 at 1.13 us, and with gear and reltol=1e-3 at 0.44 us. With steps of
+0.5 ns at most it runs through, and the deck now uses that.
 
 **Run time close to the limit.** With the default solver and a 0.2 ns step limit, one convert
 run at tt cost 9 min 11 s of CPU for 8.2 us of simulated time, too close to the 10 CPU-minute
