@@ -10,16 +10,16 @@ blocks run from avdd (2.7 to 3.6 V) on sg13_hv devices, and the logic from dvdd 
 
 ```
  tap --10k--+                                        vref
-            | vin                                     |
+            | vin                                    |
           [driver]--out--[tgate]--top--+--[cdac 512..1 + dummy]--bot[9:0]--[dacdrv x11]--+
- vref--[refdiv]--vcm-------------------|-------------------------------------------+     |
-                                       +--inp [comparator]--[dnshift]--cmp--+      |     |
-                        vcm -------------- inm     ^ strobe                  |      |     |
- [bias] --> driver, comparator                     |                         v      |     |
-   ^ pd              [lvlshift x13] <-- sample, strobe, dac[9:0], pd --- [sar_ctrl] |     |
-                                                                            |  ^    |     |
-                     clk rst_n start pd test_mode test_code[9:0] ---------->+  |    |     |
-                     code[9:0] done cmp_raw <-------------------------------+  |    |     |
+ vref--[refdiv]--vcm-------------------|-------------------------------------------+    |
+                                       +--inp [comparator]--[dnshift]--cmp--+      |    |
+                        vcm -------------- inm     ^ strobe                  |      |    |
+ [bias] --> driver, comparator                     |                         v      |    |
+   ^ pd              [lvlshift x13] <-- sample, strobe, dac[9:0], pd --- [sar_ctrl] |    |
+                                                                            |  ^    |    |
+                     clk rst_n start pd test_mode test_code[9:0] ---------->+  |    |    |
+                     code[9:0] done cmp_raw <-------------------------------+  |    |    |
 ```
 
 The driver is a Miller-compensated two-stage amplifier with a class-AB push-pull output
@@ -39,31 +39,32 @@ are in [doc/design_review.rst](doc/design_review.rst), and the design failures m
 
 Every figure below comes from `signoff run signoff/adc.toml` and `signoff run
 signoff/driver.toml` on 2026-12-25, except the supply current, which comes from `signoff sim
-signoff/adc.toml supply --corner tt` on the same day, after a fix to the supply bench. The driver is simulated as its extracted layout
-(capacitance only, with its parallel fingers merged into multi-finger devices), and every other
-block as its schematic with estimated wire loads. The corners are tt (3.3 V, 27 C), ss_hot
+signoff/adc.toml supply --corner tt` on the same day, after a fix to the supply bench. The
+driver is simulated as its extracted layout (capacitance only, with its parallel fingers
+merged into multi-finger devices), and every other block as its schematic with estimated wire
+loads. The corners are tt (3.3 V, 27 C), ss_hot
 (2.7 V, 125 C), ss_cold (2.7 V, -40 C), ff_cold (3.6 V, -40 C) and ff_hot (2.7 V, 125 C).
 
-| Row | Limit | tt | Worst corner | Status |
-|---|---|---|---|---|
-| Eight DC taps convert and rise (function) | 1 | 1 | 1 at every corner | met |
-| Distance from the end-code line, eight taps (conversion) | 2 LSB | 1.14 LSB | 1.14 LSB, tt and ff_cold | met, 0.86 LSB of margin |
-| The same, two fixed-seed mismatch samples (project row) | 2 LSB | 1.00 and 1.29 LSB | tt only | met |
-| Taps beside codes 256 and 768, from the same line (project row) | 2 LSB | 0.39 LSB | 0.62 LSB, ff_hot | met |
-| Driver settling, 2 V step into the DAC (extracted) | 250 ns | 85.6 ns | 105.6 ns, ss_hot | met |
-| Driver phase margin, three output levels (extracted, both configurations) | 55 deg | 62.6 deg | 60.1 deg, ff_cold | met |
-| Driver open-loop gain, out 0.1 to 2.4 V at 2.7 V | 66 dB | 79.6 dB | 68.4 dB, ff_hot | met |
-| Comparator resolves 1.2 mV, avdd 2.7 and 3.6 V | 30 ns | 1.87 ns | 2.92 ns, ss_hot, 2.7 V | met |
-| Comparator recovers from 0.6 V of the other sign (project row) | 30 ns | 1.88 ns | 2.95 ns, ss_hot, 2.7 V | met |
-| Supply current at 1 MS/s | 1.0 mA | 0.571 mA | typical only | met |
-| Bias start-up after the ramp and after pd | 10 us | 0.23 us | 0.33 us, ss_cold | met |
-| DAC's own DNL from its bit capacitances, 30 fixed-seed samples (project row) | 0.5 LSB | 0.36 LSB, worst sample | tt only | met |
-| Hold-step bend of the sampling switch (project stretch row) | 0.5 LSB | 0.43 LSB | 0.57 LSB, ff_cold | missed at ff_cold, gates nothing |
-| Test-mode code edges against the end-point line (stretch) | 1 LSB | 0.67 LSB | typical only | met |
-| Driver layout: DRC, LVS and extraction | no error, a match | | | met: 0 errors, 50 devices and 7 ports, 1495 fF of wiring |
-| LU.b tie distance and wide-metal spacing on the driver (project measurement) | 20 um, 0 | 11.8 um, 0 | | met in the project tests; open in signoff, which refuses the bench |
-| Model SNDR, model DNL, model against transistors | | | | model not built, pending |
-| Logic bench, reset test, slack and routing of the controller | | | | command benches not built, pending |
+| Row | Limit | tt | Worst corner | Margin | Status |
+|---|---|---|---|---|---|
+| Eight DC taps convert and rise (function) | 1 | 1 | 1 at every corner | none, a pass or fail row | met |
+| Distance from the end-code line, eight taps (conversion) | 2 LSB | 1.14 LSB | 1.14 LSB, tt and ff_cold | 0.86 LSB | met |
+| The same, two fixed-seed mismatch samples (project row) | 2 LSB | 1.00 and 1.29 LSB | tt only | 0.71 LSB | met |
+| Taps beside codes 256 and 768, from the same line (project row) | 2 LSB | 0.39 LSB | 0.62 LSB, ff_hot | 1.38 LSB | met |
+| Driver settling, 2 V step into the DAC (extracted) | 250 ns | 85.6 ns | 105.6 ns, ss_hot | 144 ns | met |
+| Driver phase margin, three output levels (extracted, both configurations) | 55 deg | 62.6 deg | 60.1 deg, ff_cold | 5.1 deg | met |
+| Driver open-loop gain, out 0.1 to 2.4 V at 2.7 V | 66 dB | 79.6 dB | 68.4 dB, ff_hot | 2.4 dB | met |
+| Comparator resolves 1.2 mV, avdd 2.7 and 3.6 V | 30 ns | 1.87 ns | 2.92 ns, ss_hot, 2.7 V | 27.1 ns | met |
+| Comparator recovers from 0.6 V of the other sign (project row) | 30 ns | 1.88 ns | 2.95 ns, ss_hot, 2.7 V | 27.1 ns | met |
+| Supply current at 1 MS/s | 1.0 mA | 0.571 mA | typical only | 0.43 mA | met |
+| Bias start-up after the ramp and after pd | 10 us | 0.23 us | 0.33 us, ss_cold | 9.67 us | met |
+| DAC's own DNL from its bit capacitances, 30 fixed-seed samples (project row) | 0.5 LSB | 0.36 LSB, worst sample | tt only | 0.14 LSB | met |
+| Hold-step bend of the sampling switch (project stretch row) | 0.5 LSB | 0.43 LSB | 0.57 LSB, ff_cold | -0.07 LSB | missed at ff_cold, gates nothing |
+| Test-mode code edges against the end-point line (stretch) | 1 LSB | 0.67 LSB | typical only | 0.33 LSB | met |
+| Driver layout: DRC, LVS and extraction | no error, a match | | layout only | | met: 0 errors, 50 devices and 7 ports, 1495 fF of wiring |
+| LU.b tie distance and wide-metal spacing on the driver (project measurement) | 20 um, 0 | 11.8 um, 0 | layout only | 8.2 um | met in the project tests; open in signoff, which refuses the bench |
+| Model SNDR, model DNL, model against transistors | | | | | model not built, pending |
+| Logic bench, reset test, slack and routing of the controller | | | | | command benches not built, pending |
 
 The loop crosses at 11.0 to 18.0 MHz over the corners (14.3 MHz at tt), and the driver slews
 at 41.7 to 93.9 V/us. The driver's gain was 68.3 dB at ff_hot on its schematic, and stays above
