@@ -9,9 +9,13 @@ vdvdd dvdd 0 {dvdd}
 vload_dvdd dvdd_load 0 {dvdd}
 vload_avdd avdd_load 0 {vdd}
 
-* Pins, exactly as in the analog deck, and the comparator decision that it recorded
+* Pins as in the analog deck, and the comparator decision that it recorded
 vclock clock_pin 0 pulse(0 {dvdd} 0 1n 1n 30.25n 62.5n)
 rclock clock_pin clk 50
+
+* Load the clock pin with 1 pF, as its pad would. With 50 Ohm into the cells' few femtofarads
+* alone, the run stopped with 'timestep too small' at clock edges.
+xpad clk 0 cap_cmim w=26e-6 l=26e-6 m=1
 vreset reset_pin 0 pwl(0 0 100n 0 101n {dvdd})
 rreset reset_pin rst_n 50
 vstart start_pin 0 pwl(0 0 100n 0 101n {dvdd})
@@ -39,13 +43,12 @@ xls_dac2 dac2 trial2 trial2_b dvdd_load avdd_load 0 lvlshift
 xls_dac1 dac1 trial1 trial1_b dvdd_load avdd_load 0 lvlshift
 xls_dac0 dac0 trial0 trial0_b dvdd_load avdd_load 0 lvlshift
 
-* Integrate with trap and step in 0.5 ns at most. With gear the run stops with 'timestep too
-* small' at a clock edge (at 0.34 to 1.5 us for steps of 1 to 5 ns, with itl4=40 too), and trap
-* with 1 ns steps stopped the same way at 1.59 us on one replayed record.
+* Integrate with trap and step in 1 ns at most. With gear the run stops with 'timestep too
+* small' at a clock edge (at 0.34 to 1.5 us for steps of 1 to 5 ns, with itl4=40 too).
 * Stop just after the second done.
 .options method=trap reltol=1e-4 klu
 .save i(vdvdd) v(done)
-.tran 0.5n 2.3u
+.tran 1n 2.3u
 
 .control
 set num_threads=1

@@ -172,9 +172,12 @@ its average current differs from the gear run's by 1.2% over the window that bot
 
 **Controller deck stopped at a clock edge again.** With the driver's new layout and sizes, the
 replayed comparator record changed, and the controller deck stopped with 'timestep too small'
-at a falling clock edge at 1.59 us, with trap and 1 ns steps. Without KLU it stopped at
-0.75 us, with reltol=1e-3 at 1.13 us, and with gear and reltol=1e-3 at 0.44 us. With steps of
-0.5 ns at most it runs through, and the deck now uses that.
+at clock edges with trap and 1 ns steps: at 1.59 us on one record and at 0.72 us on another.
+Without KLU, with reltol=1e-3, with gear and reltol=1e-3, and with rshunt=1e12 it stopped
+too, and 0.5 ns steps ran through on one record but not on the other. The clock pin was driven
+through 50 Ohm into only the cells' few femtofarads. It now carries 1 pF of cap_cmim, as its pad
+would, and both records run through with 1 ns steps (0.0157 and 0.0158 mA of controller
+current).
 
 **Run time close to the limit.** With the default solver and a 0.2 ns step limit, one convert
 run at tt cost 9 min 11 s of CPU for 8.2 us of simulated time, too close to the 10 CPU-minute
