@@ -38,9 +38,8 @@ are in [doc/design_review.rst](doc/design_review.rst), and the design failures m
 ## Results
 
 Every figure below comes from `signoff run signoff/adc.toml` and `signoff run
-signoff/driver.toml` on 2026-12-25, except the supply current, which comes from `signoff sim
-signoff/adc.toml supply --corner tt` on the same day, after a fix to the supply bench. The
-driver is simulated as its extracted layout (capacitance only, with its parallel fingers
+signoff/driver.toml` in `bash .ci/run` on a clean clone on 2026-12-25, which ended in SIGNOFF
+OPEN for both. The driver is simulated as its extracted layout (capacitance only, with its parallel fingers
 merged into multi-finger devices), and every other block as its schematic with estimated wire
 loads. The corners are tt (3.3 V, 27 C), ss_hot
 (2.7 V, 125 C), ss_cold (2.7 V, -40 C), ff_cold (3.6 V, -40 C) and ff_hot (2.7 V, 125 C).
@@ -67,13 +66,15 @@ loads. The corners are tt (3.3 V, 27 C), ss_hot
 | Logic bench, reset test, slack and routing of the controller | | | | | command benches not built, pending |
 
 The loop crosses at 11.0 to 18.0 MHz over the corners (14.3 MHz at tt), and the driver slews
-at 41.7 to 93.9 V/us. The driver's gain was 68.3 dB at ff_hot on its schematic, and stays above
-67 dB over 100 fixed-seed mismatch samples there. The untrimmed offset is -16.3 LSB and the
+at 41.7 to 93.9 V/us. On its schematic the driver's gain was 68.3 dB at ff_hot, and 67.1 to
+69.0 dB over 100 fixed-seed mismatch samples there (`signoff sim signoff/adc.toml gain --corner
+ff_hot --schematic --samples 100 --seed 7`). The untrimmed offset is -16.3 LSB and the
 gain error +3.1% at tt; the datasheet gives their spread and the way to correct codes with them.
 `make crossings` ran the blocks at twelve more crossings of process, supply, temperature and
 passives, and the whole converter at two, and every row was met
 ([doc/crossings.md](doc/crossings.md)). The items that are still open, with their reasons, are
-listed in signoff/pending, which CI prints.
+listed in signoff/pending, which CI prints. CI took 26 minutes and 122 CPU-minutes on 8 cores
+([doc/simulation_cost.md](doc/simulation_cost.md)).
 
 ## Using it
 

@@ -60,7 +60,7 @@ the held top plate otherwise leaves the supply rails and the open switch conduct
 ## Performance
 
 The figures below come from `signoff run signoff/adc.toml` and `signoff run
-signoff/driver.toml` on 2026-12-25. The driver is simulated as its extracted layout
+signoff/driver.toml` in CI on a clean clone on 2026-12-25. The driver is simulated as its extracted layout
 (capacitance only), and the other blocks as schematics with estimated wire loads. The five
 corners are tt (3.3 V, 27 C), ss_hot (2.7 V, 125 C), ss_cold (2.7 V, -40 C), ff_cold (3.6 V,
 -40 C) and ff_hot (2.7 V, 125 C).
@@ -78,8 +78,7 @@ corners are tt (3.3 V, 27 C), ss_hot (2.7 V, 125 C), ss_cold (2.7 V, -40 C), ff_
 | Wake-up after pd, driver within 1 LSB | 0.26 us | 0.24 to 0.36 us | none |
 
 Of the 0.571 mA supply current, avdd takes 0.519 mA, vref 0.036 mA and dvdd 0.016 mA, almost
-all of the last in the controller. The supply figures come from `signoff sim signoff/adc.toml
-supply --corner tt` on 2026-12-25.
+all of the last in the controller.
 
 In the two mismatch samples of the convert bench the offset was -17.4 and -15.2 LSB and the
 gain error +3.30 and +2.87%, so expect a spread of a few LSB and a few tenths of a percent
@@ -117,8 +116,9 @@ an N+ area lies within 11.8 um of a substrate tie, against 20 um (layout/rules.p
 The transfer at tt below shows the ten conversions of the convert bench, and their distance
 from the line through the end codes of the eight-tap ladder. The second plot shows the avdd
 current and the driver output through the supply ramp and a 5 us power-down pulse at tt. Both
-come from the tt runs of `signoff run signoff/adc.toml` on 2026-12-25, with the driver
-extracted, and doc/plots.py draws them from those runs' records.
+come from the tt runs of a `signoff run signoff/adc.toml` on 2026-12-25 before CI, with the
+driver extracted and the same codes as in CI, and doc/plots.py draws them from those runs'
+records.
 
 ![Transfer at tt](transfer_tt.png)
 
