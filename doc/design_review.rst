@@ -160,7 +160,7 @@ The findings and their fixes are below.
        at tt gave 1.14 and 1.29 LSB.
      - medium
      - The tap divider of R2 took ff_cold from 1.71 to 1.14 LSB. The hold-step bench prints the
-       switch's own bend at nine levels (0.43 LSB at tt, 0.58 LSB at ff_cold), and a
+       switch's own bend at nine levels (0.43 LSB at tt, 0.57 LSB at ff_cold), and a
        capacitance sweep puts the top plate's parasitic bend at 0.21 LSB at ff_cold. Dummy
        switches on the top plate were tried and removed, because they bent the transfer by
        2 LSB (doc/failures.md, Sampling switch).
@@ -186,8 +186,9 @@ Review of the driver's cascode bias
 ===================================
 
 The replica cascode bias of R1 is a change of the driver's architecture, so its plan was
-reviewed by a reviewer who had no part in it, with the specification and the plan. The plan was
-written before the change was built, and the review ran beside the last sizing steps.
+reviewed apart from its design, from the specification and the plan alone. The plan was written
+before the change was built, and the review ran beside the last sizing steps, with its own
+operating-point, mismatch and corner runs.
 
 .. list-table::
    :header-rows: 1
