@@ -2,16 +2,13 @@
 """DAC bit capacitances, top-plate load, DNL and INL."""
 
 import os
-import sys
 
 import numpy as np
 
+from records import RecordError, run
+
 BITS = 10
 CODES = 2 ** BITS
-
-
-class RecordError(Exception):
-    pass
 
 
 def read_currents(path):
@@ -102,8 +99,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except RecordError as error:
-        print(f"error: {error}", file=sys.stderr)
-        sys.exit(1)
+    run(main)

@@ -126,7 +126,9 @@ Review of the first cut
 The first cut of the whole converter was read as netlists and run at points that CI did not
 cover: a clean clone through CI, loop gain by double injection at the driver's output at four
 corners, eight taps at ff, 2.7 V, 125 C, and two mismatch samples of the convert bench at tt.
-The findings and their fixes are below.
+The findings and their fixes are below. Where a status names a signoff run of
+2026-12-25, its figures are those of the clean-clone CI run of that day, with the driver as its
+extracted layout and every other block as its schematic; a run on the schematic alone says so.
 
 .. list-table::
    :header-rows: 1

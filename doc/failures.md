@@ -1,7 +1,8 @@
 # Design failures
 
 Each note gives what failed, its cause and the fix that the design or its benches now carry.
-The runs are schematic simulations at tt unless a note names another corner.
+The runs are schematic simulations at tt unless a note names another corner or the extracted
+driver.
 
 ## Driver
 
