@@ -11,7 +11,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 JOBS ?= $(shell nproc)
 
-.PHONY: all build netlists logic layout extracted layout-png convert test signoff crossings tools clean
+.PHONY: all build netlists logic layout extracted layout-png convert model-check flow test signoff crossings tools clean
 
 all: build convert
 
@@ -19,7 +19,7 @@ build: tools netlists logic layout extracted
 
 # Stop early on a missing tool or kit
 tools:
-	@for tool in xschem ngspice magic iverilog vvp yosys signoff $(PYTHON); do \
+	@for tool in xschem ngspice magic iverilog vvp yosys openroad klayout signoff $(PYTHON); do \
 	  command -v $$tool >/dev/null || { echo "make: $$tool is not installed" >&2; exit 1; }; done
 	@test -f $(XSCHEMRC) || { echo "make: the IHP SG13G2 kit is not under PDK_ROOT=$(PDK_ROOT)" >&2; exit 1; }
 
@@ -86,6 +86,20 @@ layout-png: $(LAYOUT)
 convert: build
 	signoff sim signoff/adc.toml convert --corner tt | tee build/convert_tt.log
 	@grep -o 'code[0-9]=[0-9]*' build/convert_tt.log | tr '\n' ' '; echo
+
+# Run the model once at tt and fail when its SNDR is below the specification's 56 dB. The
+# planted DAC fault is caught here, because the model rows rerun at every corner and sample.
+model-check: netlists
+	-signoff sim signoff/adc.toml model --corner tt --samples 0 --out build/model_check
+	@log=build/model_check/spec/model/tt/command.log; \
+	  sndr=$$(sed -n 's/^sndr_db = \([-0-9.]*\)$$/\1/p' $$log 2>/dev/null | tail -n 1); \
+	  if [ -z "$$sndr" ]; then echo "model-check: the model printed no sndr_db in $$log" >&2; exit 1; fi; \
+	  if awk -v s="$$sndr" 'BEGIN {exit !(s >= 56)}'; then echo "model-check: sndr_db $$sndr dB"; \
+	  else echo "model-check: sndr_db $$sndr dB is below 56 dB" >&2; exit 1; fi
+
+# Take the controller through the kit's OpenROAD flow and print its slack and violations
+flow: logic
+	SIGNOFF_DIR=$(abspath build/flow) sh flow/run.sh
 
 test: build
 	bash tests/run.sh

@@ -5,40 +5,20 @@ import sys
 
 import numpy
 
+from records import RecordError, crossings, read
+
 MISS_NS = 1000.0
 SMALL_V = 0.01
 LARGE_V = 0.1
-COLUMNS = ("time", "v(strobe_d)", "v(outd)", "v(inp)", "v(vcm)", "v(dvdd)")
-
-
-def load(path):
-    with open(path) as handle:
-        names = handle.readline().split()
-        if tuple(names) != COLUMNS:
-            raise ValueError(f"{path}: columns {names}, expected {list(COLUMNS)}")
-        data = numpy.loadtxt(handle, ndmin=2)
-    if data.shape[0] < 2 or data.shape[1] != len(COLUMNS) or not numpy.all(numpy.isfinite(data)):
-        raise ValueError(f"{path}: no usable samples")
-    if numpy.any(numpy.diff(data[:, 0]) < 0):
-        raise ValueError(f"{path}: time does not increase")
-    return {name: data[:, index] for index, name in enumerate(COLUMNS)}
-
-
-def crossings(time, signal, level, rising):
-    """Times where signal crosses level in the given direction, linearly interpolated."""
-    above = signal >= level
-    index = numpy.nonzero(above[1:] != above[:-1])[0]
-    index = index[above[index + 1] == rising]
-    fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
+COLUMNS = ("time", "strobe_d", "outd", "inp", "vcm", "dvdd")
 
 
 def decisions(waves):
     """One entry per strobe edge: (edge time, input difference there, resolve time or MISS_NS)."""
-    time, output = waves["time"], waves["v(outd)"]
-    half = 0.5 * float(numpy.median(waves["v(dvdd)"]))
-    edges = crossings(time, waves["v(strobe_d)"], half, True)
-    difference = waves["v(inp)"] - waves["v(vcm)"]
+    time, output = waves["time"], waves["outd"]
+    half = 0.5 * float(numpy.median(waves["dvdd"]))
+    edges = crossings(time, waves["strobe_d"], half, True)
+    difference = waves["inp"] - waves["vcm"]
     found = []
     for number, edge in enumerate(edges):
         end = edges[number + 1] if number + 1 < len(edges) else time[-1]
@@ -66,11 +46,11 @@ def figures(found):
             groups[name].setdefault(sign > 0, []).append(delay)
             print(f"strobe at {1e9 * edge:.2f} ns, {1e3 * sign:+.3f} mV: {delay:.3f} ns ({name})", file=sys.stderr)
         elif abs(sign) < LARGE_V:
-            raise ValueError(f"strobe at {1e9 * edge:.2f} ns sees {1e3 * sign:+.1f} mV, neither a small nor an overdrive case")
+            raise RecordError(f"strobe at {1e9 * edge:.2f} ns sees {1e3 * sign:+.1f} mV, neither a small nor an overdrive case")
         previous = sign
     for name, by_sign in groups.items():
         if set(by_sign) != {True, False}:
-            raise ValueError(f"{name}: the run does not hold both signs")
+            raise RecordError(f"{name}: the run does not hold both signs")
     return {name: max(max(delays) for delays in by_sign.values()) for name, by_sign in groups.items()}
 
 
@@ -78,8 +58,8 @@ def main(arguments):
     # read the run's waveforms, or a file named on the command line
     path = arguments[1] if len(arguments) > 1 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "comparator.dat")
     try:
-        values = figures(decisions(load(path)))
-    except (OSError, ValueError) as error:
+        values = figures(decisions(read(path, COLUMNS)))
+    except RecordError as error:
         print(f"comparator_post: {error}", file=sys.stderr)
         return 1
     for name, value in values.items():

@@ -5,38 +5,10 @@ import os
 
 import numpy as np
 
-from records import RecordError, run
+from records import RecordError, read_ac, run
 
 BITS = 10
 CODES = 2 ** BITS
-
-
-def read_currents(path):
-    """Complex source currents of a one-frequency AC record, by source name, and the frequency."""
-    if not os.path.isfile(path):
-        raise RecordError(f"{path} is missing")
-    lines = [line.split() for line in open(path, errors="replace").read().splitlines() if line.strip()]
-    if len(lines) != 2:
-        raise RecordError(f"{path} holds {len(lines)} lines, expected a header and one frequency")
-    names, values = lines
-    if names[0] != "frequency" or len(names) % 2 == 0:
-        raise RecordError(f"{path} does not start with the frequency and pairs of columns")
-    if len(values) != len(names):
-        raise RecordError(f"{path}: {len(values)} values under {len(names)} names")
-    try:
-        numbers = np.array(values, dtype=float)
-    except ValueError as error:
-        raise RecordError(f"{path}: {error}") from None
-    if not np.all(np.isfinite(numbers)):
-        raise RecordError(f"{path} holds a value that is not a number")
-    currents = {}
-    for index in range(1, len(names), 2):
-        if names[index] != names[index + 1]:
-            raise RecordError(f"{path}: column {index} is {names[index]} but its imaginary part is {names[index + 1]}")
-        currents[names[index].lower()] = complex(numbers[index], numbers[index + 1])
-    if numbers[0] <= 0:
-        raise RecordError(f"{path}: frequency {numbers[0]} is not positive")
-    return currents, numbers[0]
 
 
 def capacitance(currents, name, omega, sign):
@@ -72,7 +44,7 @@ def linearity(weights, total):
 
 def main():
     directory = os.environ.get("SIGNOFF_DIR", ".")
-    currents, frequency = read_currents(os.path.join(directory, "dac.txt"))
+    currents, frequency = read_ac(os.path.join(directory, "dac.txt"))
     omega = 2 * np.pi * frequency
 
     # Read each bit, the dummy and everything else on the top plate

@@ -63,7 +63,7 @@ set num_threads=1
 set wr_singlescale
 save v(sample) v(out) v(top)
 tran 0.5n 9u 0 1n
-rusage totcputime
+rusage time
 wrdata holdstep.txt v(sample) v(out) v(top)
 .endc
 .end

@@ -7,7 +7,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from waves import WaveError, main_guard, read_columns, run_dir  # noqa: E402
+import records  # noqa: E402
 
 LSB = 2.5 / 1024
 LEVELS = 9
@@ -23,18 +23,18 @@ def opening_edges(time, sample):
     high = sample > middle
     falls = np.nonzero(high[:-1] & ~high[1:])[0]
     if len(falls) != LEVELS:
-        raise WaveError("expected %d openings of the switch, found %d" % (LEVELS, len(falls)))
+        raise records.RecordError("expected %d openings of the switch, found %d" % (LEVELS, len(falls)))
     return [time[k] + (middle - sample[k]) / (sample[k + 1] - sample[k]) * (time[k + 1] - time[k]) for k in falls]
 
 
 def hold_steps(data):
     time, sample, out, top = data.T
     if np.any(np.diff(time) <= 0):
-        raise WaveError("time is not rising")
+        raise records.RecordError("time is not rising")
     levels, steps = [], []
     for edge in opening_edges(time, sample):
         if edge + AFTER > time[-1]:
-            raise WaveError("record ends before the hold at %.1f ns is read" % (edge * 1e9))
+            raise records.RecordError("record ends before the hold at %.1f ns is read" % (edge * 1e9))
         level = np.interp(edge - BEFORE, time, out)
         held = np.interp(edge + AFTER, time, top)
         levels.append(level)
@@ -47,13 +47,13 @@ def bend(levels, steps):
     order = np.argsort(levels)
     levels, steps = levels[order], steps[order]
     if levels[-1] - levels[0] < 1.0:
-        raise WaveError("driver output spans only %.3f V" % (levels[-1] - levels[0]))
+        raise records.RecordError("driver output spans only %.3f V" % (levels[-1] - levels[0]))
     line = steps[0] + (steps[-1] - steps[0]) * (levels - levels[0]) / (levels[-1] - levels[0])
     return np.max(np.abs(steps - line))
 
 
 def main():
-    data = read_columns(os.path.join(run_dir(), "holdstep.txt"), 4)
+    data = records.table(records.read(records.run_folder() / "holdstep.txt", ("time", "sample", "out", "top")))
     levels, steps = hold_steps(data)
     for level, step in zip(levels, steps):
         print("out %.3f V: hold step %+.3f mV (%+.2f LSB)" % (level, step * 1e3, step / LSB))
@@ -63,4 +63,4 @@ def main():
 
 
 if __name__ == "__main__":
-    main_guard(main)
+    records.run(main)

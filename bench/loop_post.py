@@ -3,11 +3,12 @@
 
 import os
 import sys
+from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from waves import WaveError, main_guard, read_columns, run_dir  # noqa: E402
+import records  # noqa: E402
 
 LEVELS = [("low", 0.125), ("mid", 1.25), ("high", 2.375)]
 
@@ -17,10 +18,10 @@ def loop_gain(data):
     frequency = data[:, 0]
     closed = data[:, 1] + 1j * data[:, 2]
     if np.any(np.diff(frequency) <= 0):
-        raise WaveError("frequency is not rising")
+        raise records.RecordError("frequency is not rising")
     reference = closed[0]
     if abs(reference) == 0:
-        raise WaveError("closed-loop gain is zero at the lowest frequency")
+        raise records.RecordError("closed-loop gain is zero at the lowest frequency")
     return frequency[1:], closed[1:] / (reference - closed[1:])
 
 
@@ -30,10 +31,10 @@ def crossing(frequency, loop):
     phase = np.degrees(np.unwrap(np.angle(loop)))
     phase -= 360.0 * np.round(phase[0] / 360.0)
     if magnitude[0] <= 0:
-        raise WaveError("loop gain is below 1 at the lowest frequency")
+        raise records.RecordError("loop gain is below 1 at the lowest frequency")
     below = np.nonzero(magnitude <= 0)[0]
     if len(below) == 0:
-        raise WaveError("loop gain never falls to 1")
+        raise records.RecordError("loop gain never falls to 1")
     k = below[0]
     share = magnitude[k - 1] / (magnitude[k - 1] - magnitude[k])
     log_f = np.log10(frequency[k - 1]) + share * (np.log10(frequency[k]) - np.log10(frequency[k - 1]))
@@ -44,7 +45,7 @@ def crossing(frequency, loop):
 def measure(directory):
     results = []
     for name, level in LEVELS:
-        data = read_columns(os.path.join(directory, "loop_%s.txt" % name), 3)
+        data = records.table(records.read(Path(directory) / ("loop_%s.txt" % name), ("frequency", "real", "imaginary")))
         frequency, loop = loop_gain(data)
         f_cross, margin = crossing(frequency, loop)
         print("out %.3f V: crossing %.2f MHz, phase margin %.1f deg" % (level, f_cross / 1e6, margin))
@@ -53,10 +54,10 @@ def measure(directory):
 
 
 def main():
-    margin, f_cross = measure(run_dir())
+    margin, f_cross = measure(records.run_folder())
     print("pm_deg = %.2f" % margin)
     print("ugf_mhz = %.3f" % (f_cross / 1e6))
 
 
 if __name__ == "__main__":
-    main_guard(main)
+    records.run(main)

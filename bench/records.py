@@ -12,17 +12,31 @@ class RecordError(Exception):
     """A record that is missing, garbled or does not hold what a measurement needs."""
 
 
-def read(path):
-    """Columns of a wrdata file written with wr_vecnames and wr_singlescale, by name."""
+def read(path, names=None):
+    """Columns of a wrdata file, by name.
+
+    A file written with wr_vecnames names its own columns, and names, if given, must match them.
+    A file without that header needs names, one for each of its columns.
+    """
     path = Path(path)
     if not path.is_file():
         raise RecordError(f"{path} is missing")
     lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
-    if len(lines) < 3:
+    if not lines:
+        raise RecordError(f"{path} is empty")
+    header = [re.sub(r"^v\((.*)\)$", r"\1", name.lower()) for name in lines[0]]
+    if any(re.match(r"^[-+]?[0-9.]", name) for name in header):
+        if names is None:
+            raise RecordError(f"{path} has no header, and no column names were given")
+        header, rows = [re.sub(r"^v\((.*)\)$", r"\1", name.lower()) for name in names], lines
+    else:
+        rows = lines[1:]
+        if names is not None and header != [re.sub(r"^v\((.*)\)$", r"\1", name.lower()) for name in names]:
+            raise RecordError(f"{path}: columns {' '.join(header)}, expected {' '.join(names)}")
+    if len(rows) < 2:
         raise RecordError(f"{path} holds fewer than two samples")
-    names, rows = lines[0], lines[1:]
-    if any(len(row) != len(names) for row in rows):
-        raise RecordError(f"{path}: a row has other than {len(names)} columns")
+    if any(len(row) != len(header) for row in rows):
+        raise RecordError(f"{path}: a row has other than {len(header)} columns")
     try:
         table = np.array(rows, dtype=float)
     except ValueError as error:
@@ -30,9 +44,47 @@ def read(path):
     if not np.all(np.isfinite(table)):
         raise RecordError(f"{path} holds a value that is not a number")
     if np.any(np.diff(table[:, 0]) < 0):
-        raise RecordError(f"{path}: time runs backwards")
-    names = [re.sub(r"^v\((.*)\)$", r"\1", name.lower()) for name in names]
-    return {name: table[:, index] for index, name in enumerate(names)}
+        raise RecordError(f"{path}: {header[0]} runs backwards")
+    return {name: table[:, index] for index, name in enumerate(header)}
+
+
+def table(record):
+    """The record's columns side by side, in the file's order."""
+    return np.column_stack(list(record.values()))
+
+
+def read_ac(path):
+    """Complex source currents of a one-frequency AC record written with wr_vecnames, by name, and the frequency."""
+    path = Path(path)
+    if not path.is_file():
+        raise RecordError(f"{path} is missing")
+    lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    if len(lines) != 2:
+        raise RecordError(f"{path} holds {len(lines)} lines, expected a header and one frequency")
+    names, values = lines
+    if names[0] != "frequency" or len(names) % 2 == 0:
+        raise RecordError(f"{path} does not start with the frequency and pairs of columns")
+    if len(values) != len(names):
+        raise RecordError(f"{path}: {len(values)} values under {len(names)} names")
+    try:
+        numbers = np.array(values, dtype=float)
+    except ValueError as error:
+        raise RecordError(f"{path}: {error}") from None
+    if not np.all(np.isfinite(numbers)):
+        raise RecordError(f"{path} holds a value that is not a number")
+    currents = {}
+    for index in range(1, len(names), 2):
+        if names[index] != names[index + 1]:
+            raise RecordError(f"{path}: column {index} is {names[index]} but its imaginary part is {names[index + 1]}")
+        currents[names[index].lower()] = complex(numbers[index], numbers[index + 1])
+    if numbers[0] <= 0:
+        raise RecordError(f"{path}: frequency {numbers[0]} is not positive")
+    return currents, numbers[0]
+
+
+def run_folder():
+    """The run folder that signoff gives a measurement, else the current folder."""
+    return Path(os.environ.get("SIGNOFF_DIR", "."))
 
 
 def column(record, name):

@@ -7,7 +7,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from waves import WaveError, main_guard, read_columns, run_dir  # noqa: E402
+import records  # noqa: E402
 
 LSB = 2.5 / 1024
 
@@ -21,7 +21,7 @@ def step_times(time, source):
     above = source > middle
     edges = np.nonzero(above[1:] != above[:-1])[0]
     if len(edges) != 2:
-        raise WaveError("expected 2 tap edges, found %d" % len(edges))
+        raise records.RecordError("expected 2 tap edges, found %d" % len(edges))
     times = []
     for k in edges:
         share = (middle - source[k]) / (source[k + 1] - source[k])
@@ -37,14 +37,14 @@ def settle_time(time, wave, start, stop):
     final = v[-1]
     quiet = v[t >= stop - QUIET]
     if quiet.max() - quiet.min() > LSB:
-        raise WaveError("top plate still moves by %.2f mV in the last %.0f ns before %.1f ns"
+        raise records.RecordError("top plate still moves by %.2f mV in the last %.0f ns before %.1f ns"
                         % (1e3 * (quiet.max() - quiet.min()), QUIET * 1e9, stop * 1e9))
     outside = np.nonzero(np.abs(v - final) > LSB)[0]
     if len(outside) == 0:
         return 0.0
     k = outside[-1]
     if k == len(v) - 1:
-        raise WaveError("top plate has not settled by %.1f ns" % (stop * 1e9))
+        raise records.RecordError("top plate has not settled by %.1f ns" % (stop * 1e9))
     # Interpolate the entry between the last sample outside and the next one inside
     error_out = abs(v[k] - final) - LSB
     error_in = abs(v[k + 1] - final) - LSB
@@ -59,19 +59,19 @@ def slew_rate(time, wave, start, stop):
     v = wave[window]
     initial, final = v[0], v[-1]
     if abs(final - initial) < 0.5:
-        raise WaveError("output moved only %.3f V" % (final - initial))
+        raise records.RecordError("output moved only %.3f V" % (final - initial))
     progress = (v - initial) / (final - initial)
     t20 = t[np.nonzero(progress >= 0.2)[0][0]]
     t80 = t[np.nonzero(progress >= 0.8)[0][0]]
     if t80 <= t20:
-        raise WaveError("output step has no 20% to 80% interval")
+        raise records.RecordError("output step has no 20% to 80% interval")
     return 0.6 * abs(final - initial) / (t80 - t20)
 
 
 def measure(data):
     time, source, out, top = data.T
     if np.any(np.diff(time) <= 0):
-        raise WaveError("time is not rising")
+        raise records.RecordError("time is not rising")
     times, _ = step_times(time, source)
     ends = [times[1], time[-1]]
     settles = []
@@ -86,11 +86,11 @@ def measure(data):
 
 
 def main():
-    data = read_columns(os.path.join(run_dir(), "settle.txt"), 4)
+    data = records.table(records.read(records.run_folder() / "settle.txt", ("time", "mon", "out", "top")))
     settle, slew = measure(data)
     print("settle_ns = %.2f" % (settle * 1e9))
     print("slew_v_per_us = %.2f" % (slew * 1e-6))
 
 
 if __name__ == "__main__":
-    main_guard(main)
+    records.run(main)

@@ -38,10 +38,10 @@ xlogic dvdd_bridge 0 clk rst_n start low low low low low low low low low low low
 + code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 done cmp_raw sar_logic
 xana avdd dvdd 0 vref tap sample strobe dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 pd cmp adc_analog
 
-* Solve with KLU, which halves the run time of the whole converter
-.options method=gear reltol=1e-4 klu
+* Solve as the convert deck does, with KLU, reltol 1e-3 and steps of at most 2 ns
+.options method=gear reltol=1e-3 klu
 .save i(vavdd) i(vdvdd) i(vref_pin) v(cmp) v(done)
-.tran 0.5n {first_sample + 1.75u}
+.tran 0.5n {first_sample + 1.75u} 0 2n
 
 * Average each supply over the two conversions, from the first sampling edge (250 ns) on,
 * and keep the comparator decision that the logic deck replays

@@ -55,16 +55,16 @@ xlogic dvdd 0 clk rst_n start low test_mode test_code9 test_code8 test_code7 low
 + code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 done cmp_raw sar_logic
 xana avdd dvdd 0 vref tap sample strobe dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 pd cmp adc_analog
 
-* Solve with KLU, which halves the run time of the whole converter
-.options method=gear reltol=1e-4 klu
+* Solve as the convert deck does, with KLU, reltol 1e-3 and steps of at most 2 ns
+.options method=gear reltol=1e-3 klu
 .save v(source) v(sample) v(done) v(strobe) v(test_mode) v(cmp_raw) v(xana.top) v(xana.vcm)
 + v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-.tran 0.5n {first_sample + 9.75u}
+.tran 0.5n {first_sample + 9.75u} 0 2n
 
 .control
 set num_threads=1
 run
-rusage totcputime
+rusage time
 let tap = v(source) * 0.5
 let residue = v(xana.top) - v(xana.vcm)
 set wr_singlescale

@@ -14,7 +14,9 @@ import numpy as np  # noqa: E402
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent / "bench"))
 import convert_post  # noqa: E402
+import loop_post  # noqa: E402
 import records  # noqa: E402
+import spectrum  # noqa: E402
 
 
 def transfer(record_path, dvdd, output, label):
@@ -61,14 +63,90 @@ def startup(record_path, output, label):
     print(f"plots: wrote {output}")
 
 
+def sine_spectrum(codes_path, output, label):
+    """Spectrum of the model's coherent sine, in dB below the signal."""
+    _, codes = spectrum.read_codes(codes_path, spectrum.SINE_SAMPLES)
+    power = np.abs(np.fft.rfft(codes - np.mean(codes))) ** 2
+    power[0] = power[1] * 1e-12 + 1e-30
+    level = 10 * np.log10(power / power.max())
+    frequency = np.arange(len(power)) / spectrum.SINE_SAMPLES * 1e3
+    figure, axis = plt.subplots(figsize=(5.5, 3.2))
+    axis.plot(frequency[1:], level[1:], linewidth=0.7)
+    axis.set_xlabel("frequency (kHz)")
+    axis.set_ylabel("dB below the signal")
+    axis.set_ylim(-130, 5)
+    sndr = spectrum.sndr_db(codes)
+    axis.set_title(f"{label}: SNDR {sndr:.1f} dB", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(output, dpi=80)
+    print(f"plots: wrote {output}")
+
+
+def dnl(codes_path, output, label):
+    """DNL of the model from the ramp's code histogram."""
+    _, codes = spectrum.read_codes(codes_path)
+    inside, widths = spectrum.dnl_per_code(codes)
+    figure, axis = plt.subplots(figsize=(5.5, 2.8))
+    axis.plot(inside, widths, linewidth=0.7)
+    axis.axhline(0, color="0.7")
+    axis.set_xlabel("code")
+    axis.set_ylabel("DNL (LSB)")
+    axis.set_title(f"{label}: largest {np.max(np.abs(widths)):.2f} LSB", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(output, dpi=80)
+    print(f"plots: wrote {output}")
+
+
+def step(record_path, output, label):
+    """Driver output and top plate through the settle bench's 2 V steps."""
+    record = records.read(record_path, ("time", "mon", "out", "top"))
+    time = records.column(record, "time") * 1e9
+    figure, axis = plt.subplots(figsize=(5.5, 3.2))
+    axis.plot(time, records.column(record, "out"), label="driver output")
+    axis.plot(time, records.column(record, "top"), label="top plate", linestyle="--")
+    axis.set_xlabel("time (ns)")
+    axis.set_ylabel("V")
+    axis.legend(loc="best", fontsize=8)
+    axis.set_title(label, fontsize=9)
+    figure.tight_layout()
+    figure.savefig(output, dpi=80)
+    print(f"plots: wrote {output}")
+
+
+def bode(folder, output, label):
+    """Loop gain of the driver at its three output levels."""
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(5.5, 4.5), sharex=True)
+    for name, level in loop_post.LEVELS:
+        data = records.table(records.read(Path(folder) / f"loop_{name}.txt", ("frequency", "real", "imaginary")))
+        frequency, loop = loop_post.loop_gain(data)
+        phase = np.degrees(np.unwrap(np.angle(loop)))
+        phase -= 360.0 * np.round(phase[0] / 360.0)
+        upper.semilogx(frequency, 20 * np.log10(np.abs(loop)), label=f"out {level} V")
+        lower.semilogx(frequency, phase)
+    upper.axhline(0, color="0.7")
+    upper.set_ylabel("loop gain (dB)")
+    upper.legend(loc="lower left", fontsize=8)
+    upper.set_title(label, fontsize=9)
+    lower.axhline(-180, color="0.7")
+    lower.set_ylabel("phase (deg)")
+    lower.set_xlabel("frequency (Hz)")
+    figure.tight_layout()
+    figure.savefig(output, dpi=80)
+    print(f"plots: wrote {output}")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--convert", default="build/signoff/adc.sim.convert/spec", help="spec folder of a convert run")
-    parser.add_argument("--startup", default="build/signoff/adc.sim.startup/spec", help="spec folder of a startup run")
-    parser.add_argument("--name", default="signoff sim --corner tt", help="the run, for the titles")
+    parser.add_argument("spec", help="spec folder of a signoff run of signoff/adc.toml, for example build/signoff/adc/spec")
+    parser.add_argument("--name", required=True, help="the run, for the titles")
     args = parser.parse_args()
-    transfer(Path(args.convert) / "convert" / "tt" / "convert.txt", 1.2, HERE / "transfer_tt.png", f"convert bench, tt, driver extracted ({args.name})")
-    startup(Path(args.startup) / "startup" / "tt" / "startup.txt", HERE / "startup_tt.png", f"startup bench, tt, driver extracted ({args.name})")
+    spec = Path(args.spec)
+    transfer(spec / "convert" / "tt" / "convert.txt", 1.2, HERE / "transfer_tt.png", f"convert bench, tt, driver extracted ({args.name})")
+    startup(spec / "startup" / "tt" / "startup.txt", HERE / "startup_tt.png", f"startup bench, tt, driver extracted ({args.name})")
+    sine_spectrum(spec / "model" / "tt" / "model" / "sine_codes.txt", HERE / "spectrum_tt.png", f"model sine, tt ({args.name})")
+    dnl(spec / "model" / "tt" / "model" / "ramp_codes.txt", HERE / "dnl_tt.png", f"model ramp, tt ({args.name})")
+    step(spec / "settle" / "tt" / "settle.txt", HERE / "step_tt.png", f"settle bench, tt, driver extracted ({args.name})")
+    bode(spec / "loop" / "tt", HERE / "bode_tt.png", f"loop bench, tt, driver extracted ({args.name})")
 
 
 if __name__ == "__main__":

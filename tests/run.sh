@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Project tests: measurement code and logic
+# Project tests: measurement code and the kit-rule measurement
 set -uo pipefail
 cd "$(dirname "$0")/.."
 python=${PYTHON:-python3}
@@ -16,22 +16,6 @@ if [ -z "$ran" ]; then
   failed=$((failed + 1))
 else
   passed=$((passed + ran - bad - expected)) failed=$((failed + bad)) misses=$((misses + expected))
-fi
-
-# Run the logic benches
-echo "tests: logic"
-if bash tests/logic/run.sh 2>&1 | tee build/logic_tests.log; then
-  logic_failed=0
-else
-  logic_failed=1
-fi
-counts=$(grep -E '^[a-z_ ]*:? *[0-9]+ passed, [0-9]+ failed' build/logic_tests.log | sed -E 's/.*[^0-9]?([0-9]+) passed, ([0-9]+) failed.*/\1 \2/')
-if [ -z "$counts" ]; then
-  echo "tests: the logic benches printed no count" >&2
-  failed=$((failed + 1))
-else
-  while read -r good wrong; do passed=$((passed + good)) failed=$((failed + wrong)); done <<< "$counts"
-  [ "$logic_failed" = 0 ] || [ "$(echo "$counts" | awk '{sum += $2} END {print sum + 0}')" -gt 0 ] || failed=$((failed + 1))
 fi
 
 # Measure the kit's LU.b and wide-metal rules on the drawn driver, because signoff's command

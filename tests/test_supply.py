@@ -11,6 +11,7 @@ import numpy as np
 HERE = Path(__file__).parent
 sys.path[:0] = [str(HERE.parent / "bench")]
 import records  # noqa: E402
+import decks  # noqa: E402
 import supply  # noqa: E402
 
 
@@ -50,21 +51,21 @@ class Replay(unittest.TestCase):
 
 class Figures(unittest.TestCase):
     def test_echoed_figures(self):
-        found = supply.figures("Circuit: x\navdd_ma = 0.551\ndone_ns = 1.25e-06 2.25e-06\n")
-        self.assertEqual(supply.figure(found, "avdd_ma"), 0.551)
-        self.assertEqual(supply.figure(found, "done_ns", 2), [1.25e-06, 2.25e-06])
+        found = decks.figures("Circuit: x\navdd_ma = 0.551\ndone_ns = 1.25e-06 2.25e-06\n")
+        self.assertEqual(decks.figure(found, "avdd_ma"), 0.551)
+        self.assertEqual(decks.figure(found, "done_ns", 2), [1.25e-06, 2.25e-06])
 
     def test_missing_figure_fails(self):
         with self.assertRaises(records.RecordError):
-            supply.figure(supply.figures("avdd_ma = 0.5\n"), "vref_ma")
+            decks.figure(decks.figures("avdd_ma = 0.5\n"), "vref_ma")
 
     def test_one_done_fails(self):
         with self.assertRaises(records.RecordError):
-            supply.figure(supply.figures("done_ns = 1.25e-06\n"), "done_ns", 2)
+            decks.figure(decks.figures("done_ns = 1.25e-06\n"), "done_ns", 2)
 
     def test_garbled_figure_fails(self):
         with self.assertRaises(records.RecordError):
-            supply.figures("avdd_ma = nonsense\n")
+            decks.figures("avdd_ma = nonsense\n")
 
 
 class Expand(unittest.TestCase):
@@ -73,7 +74,7 @@ class Expand(unittest.TestCase):
             root = Path(folder)
             (root / "spice").mkdir()
             (root / "spice" / "part.spice").write_text('.model m d_cosim sim_args=["$ROOT/build/x.vvp"]\n')
-            text = supply.expand("Title\n.include $ROOT/spice/part.spice\n.include $PDK_ROOT/cells.spice\n", root, "/kit")
+            text = decks.expand("Title\n.include $ROOT/spice/part.spice\n.include $PDK_ROOT/cells.spice\n", root, "/kit")
         self.assertIn(f'sim_args=["{root}/build/x.vvp"]', text)
         self.assertIn(".include /kit/cells.spice", text)
         self.assertNotIn("$ROOT", text)
@@ -81,7 +82,48 @@ class Expand(unittest.TestCase):
     def test_missing_include_fails(self):
         with tempfile.TemporaryDirectory() as folder:
             with self.assertRaises(records.RecordError):
-                supply.expand(".include $ROOT/spice/absent.spice\n", folder, "/kit")
+                decks.expand(".include $ROOT/spice/absent.spice\n", folder, "/kit")
+
+    def test_inlines_relative_includes_from_the_deck_folder(self):
+        with tempfile.TemporaryDirectory() as folder:
+            root = Path(folder)
+            (root / "bench").mkdir()
+            (root / "spice").mkdir()
+            (root / "spice" / "top.spice").write_text(".subckt top a\n.ends top\n")
+            (root / "bench" / "tap.spice").write_text(".subckt tap b\n.ends tap\n")
+            text = decks.expand("Title\n.include ../spice/top.spice\n.include tap.spice\n", root, "/kit", root / "bench")
+        self.assertIn(".subckt top a", text)
+        self.assertIn(".subckt tap b", text)
+        self.assertNotIn(".include", text)
+
+    def test_relative_include_without_a_folder_fails(self):
+        with self.assertRaises(records.RecordError):
+            decks.expand("Title\n.include tap.spice\n", "/root", "/kit")
+
+    def test_missing_relative_include_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(records.RecordError):
+                decks.expand("Title\n.include absent.spice\n", folder, "/kit", folder)
+
+
+class KitCells(unittest.TestCase):
+    def test_included_when_the_netlist_lacks_them(self):
+        with tempfile.TemporaryDirectory() as folder:
+            netlist = Path(folder) / "cells.spice"
+            netlist.write_text(".subckt driver a b\n.ends driver\n")
+            text = decks.with_kit_cells("Title\nxbuf y a vdd 0 sg13g2_buf_1\n", netlist)
+        self.assertIn("sg13g2_stdcell.spice", text.splitlines()[1])
+
+    def test_left_out_when_the_netlist_has_them(self):
+        with tempfile.TemporaryDirectory() as folder:
+            netlist = Path(folder) / "cells.spice"
+            netlist.write_text(".subckt sg13g2_buf_1 X A VDD VSS\n.ends\n")
+            text = decks.with_kit_cells("Title\nxbuf y a vdd 0 sg13g2_buf_1\n", netlist)
+        self.assertNotIn("sg13g2_stdcell.spice", text)
+
+    def test_left_out_when_no_kit_cell_is_used(self):
+        text = decks.with_kit_cells("Title\nr1 a 0 1k\n", "/absent/cells.spice")
+        self.assertNotIn("sg13g2_stdcell.spice", text)
 
 
 if __name__ == "__main__":

@@ -34,11 +34,11 @@ C {devices/lab_pin.sym} 370 30 0 0 {name=l13 lab=dp}
 C {devices/lab_pin.sym} 330 0 0 0 {name=l14 lab=inp}
 C {devices/lab_pin.sym} 370 -30 0 0 {name=l15 lab=tail}
 C {devices/lab_pin.sym} 370 0 0 0 {name=l16 lab=tail}
-T {weak inversion, about 0.2 mS at 10 uA, large for 1/f noise} 390 40 0 0 0.2 0.2 {}
+T {about 80 uS at 10 uA; wider pairs slow the overdrive recovery} 390 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 350 250 0 0 {name=RA1 w=0.5e-6 l=110e-6 body=vss model=rppd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 350 220 0 0 {name=l21 lab=dp}
 C {devices/lab_pin.sym} 350 280 0 0 {name=l22 lab=vss}
-T {57 kOhm: gain 11 to 15 over corners, output near 0.55 V} 390 290 0 0 0.2 0.2 {}
+T {57 kOhm: gain 4.5 to 4.8 over corners, output 0.45 to 0.76 V} 390 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 700 0 0 0 {name=MA2 l=0.6u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 720 30 0 0 {name=l17 lab=dm}
 C {devices/lab_pin.sym} 680 0 0 0 {name=l18 lab=inm}

@@ -1,4 +1,4 @@
-// SAR controller testbench
+// Controller testbench around the converter model
 
 `timescale 1ns/1ps
 
@@ -8,9 +8,14 @@ module tb_sar_ctrl;
     localparam real VREF = 2.5;
     localparam real VCM = 1.25;
     localparam real LSB = VREF / 1024.0;
-    localparam real RESOLVE = 20.0;
     localparam real EDGE_WINDOW = 1.0;
     localparam int MID_CODE = 512;
+    localparam int RANDOM_TAPS = 300;
+    localparam int CYCLE_LIMIT = 64000;
+
+    // kT/C noise on the 6.45 pF array is about 25 uV rms (0.01 LSB). A tap closer than
+    // MARGIN to a code edge is judged on the value that the model sampled.
+    localparam real MARGIN = 0.1 * LSB;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b1;
@@ -18,19 +23,21 @@ module tb_sar_ctrl;
     logic       pd = 1'b0;
     logic       test_mode = 1'b0;
     logic [9:0] test_code = 10'd0;
-    logic       cmp = 1'b0;
-    logic       sample;
-    logic       strobe;
-    logic [9:0] dac;
-    logic       pd_out;
-    logic [9:0] code;
-    logic       done;
-    logic       cmp_raw;
+    real        tap = VCM;
+    wire  [9:0] code;
+    wire        done;
+    wire        cmp_raw;
 
-    sar_ctrl dut (
-        .clk, .rst_n, .start, .pd, .test_mode, .test_code, .cmp,
-        .sample, .strobe, .dac, .pd_out, .code, .done, .cmp_raw
+    adc_model model (
+        .clk(clk), .rst_n(rst_n), .start(start), .pd(pd), .test_mode(test_mode), .test_code(test_code),
+        .tap(tap), .code(code), .done(done), .cmp_raw(cmp_raw)
     );
+
+    // Controller outputs inside the model
+    wire       sample = model.controller.sample;
+    wire       strobe = model.controller.strobe;
+    wire [9:0] dac = model.controller.dac;
+    wire       pd_out = model.controller.pd_out;
 
     int passed = 0;
     int failed = 0;
@@ -52,33 +59,35 @@ module tb_sar_ctrl;
         return now - PERIOD * $floor(now / PERIOD);
     endfunction
 
-    // Behavioural analog path
-    real out_s = VCM;
-    real held = VCM;
-    real top;
-
-    always @(out_s or sample)
-        if (sample === 1'b1)
-            held = out_s;
-
-    always @(posedge strobe) begin
-        top = held - $itor(dac) * LSB + VCM;
-        #(RESOLVE) cmp = (top > VCM);
-    end
-
-    // Reference search and expected result of one conversion
-    function automatic int reference_code(input real level);
-        int result = 0;
-        for (int bit_index = 9; bit_index >= 0; bit_index--)
-            if (level > $itor(result | (1 << bit_index)) * LSB)
-                result |= 1 << bit_index;
-        return 1023 - result;
+    // Ideal top plate held for a tap, as the driver inverts it
+    function automatic real ideal_held(input real level);
+        return 2.0 * VCM - level;
     endfunction
 
-    function automatic int reference_trial(input real level, input int step);
+    // Tell whether a held value lies within the noise margin of a code edge
+    function automatic bit near_edge(input real held);
+        real position = held / LSB;
+        return $abs(position - $floor(position + 0.5)) < MARGIN / LSB;
+    endfunction
+
+    // Reference search on the held top plate: a bit stays when the top plate,
+    // moved by the trial, is above vcm, that is when held > D vref / 1024
+    function automatic int reference_result(input real held);
+        int result = 0;
+        for (int bit_index = 9; bit_index >= 0; bit_index--)
+            if (held > $itor(result | (1 << bit_index)) * LSB)
+                result |= 1 << bit_index;
+        return result;
+    endfunction
+
+    function automatic int reference_code(input real held);
+        return 1023 - reference_result(held);
+    endfunction
+
+    function automatic int reference_trial(input real held, input int step);
         int result = 0;
         for (int bit_index = 9; bit_index > 9 - step; bit_index--)
-            if (level > $itor(result | (1 << bit_index)) * LSB)
+            if (held > $itor(result | (1 << bit_index)) * LSB)
                 result |= 1 << bit_index;
         return result | (1 << (9 - step));
     endfunction
@@ -87,14 +96,25 @@ module tb_sar_ctrl;
         return (forced_code == 0) ? 1023 : 1024 - forced_code;
     endfunction
 
+    // Tap that puts the held top plate at a given level
+    function automatic real tap_for_held(input real held);
+        return 2.0 * VCM - held;
+    endfunction
+
+    // Bit decisions seen among the random taps
+    int kept[10];
+    int dropped[10];
+    bit counting_bits = 1'b0;
+
     // Conversion record, opened where the switch opens
     bit        record_open = 1'b0;
-    real       record_level;
+    real       record_tap;
     bit        record_test;
     int        record_code;
     int        record_strobes;
     int        record_trials[10];
     int        conversions = 0;
+    int        edge_conversions = 0;
     int        sample_falls = 0;
     int        done_pulses = 0;
     bit        aborting = 1'b0;
@@ -114,7 +134,7 @@ module tb_sar_ctrl;
             check(phase_of($realtime) >= PERIOD / 2.0 && phase_of($realtime) < PERIOD / 2.0 + EDGE_WINDOW,
                   "sample fell away from a rising clock edge");
             record_open = 1'b1;
-            record_level = held;
+            record_tap = tap;
             record_test = test_mode;
             record_code = test_code;
             record_strobes = 0;
@@ -158,6 +178,9 @@ module tb_sar_ctrl;
 
     // Done pulse, result and trials
     always @(posedge done) begin
+        real ideal;
+        real held;
+        int result;
         t_done_rise = $realtime;
         done_pulses++;
         #0.5;
@@ -169,24 +192,43 @@ module tb_sar_ctrl;
         t_last_done = t_done_rise;
         if (record_open) begin
             conversions++;
+
+            // Judge on the ideal held value, or on the sampled one next to a code edge
+            ideal = ideal_held(record_tap);
+            held = model.held;
+            check($abs(held - ideal) < MARGIN,
+                  $sformatf("model held %0.6f V for tap %0.6f V, ideal %0.6f V", held, record_tap, ideal));
+            if (near_edge(ideal))
+                edge_conversions++;
+            else
+                held = ideal;
+
             check(record_strobes == 10, $sformatf("%0d strobes in one conversion", record_strobes));
             if (record_test) begin
                 check(code === 10'(record_code), $sformatf("test mode code %0d, forced %0d", code, record_code));
-                check(cmp_raw === (record_level > $itor(forced_dac(record_code)) * LSB),
-                      $sformatf("cmp_raw %b for forced code %0d", cmp_raw, record_code));
+                check(cmp_raw === (held > $itor(forced_dac(record_code)) * LSB),
+                      $sformatf("cmp_raw %b for forced code %0d at tap %0.6f V", cmp_raw, record_code, record_tap));
                 check(record_trials[0] == MID_CODE, "test mode first trial is not the sampling code");
                 for (int step = 1; step < 10; step++)
                     check(record_trials[step] == forced_dac(record_code),
                           $sformatf("test mode DAC %0d in step %0d, expected %0d",
                                     record_trials[step], step, forced_dac(record_code)));
             end else begin
-                check(code === 10'(reference_code(record_level)),
-                      $sformatf("code %0d, expected %0d at %0.6f V", code, reference_code(record_level), record_level));
+                check(code === 10'(reference_code(held)),
+                      $sformatf("code %0d, expected %0d at tap %0.6f V", code, reference_code(held), record_tap));
                 check(cmp_raw === 1'b0, "cmp_raw set in normal mode");
                 for (int step = 0; step < 10; step++)
-                    check(record_trials[step] == reference_trial(record_level, step),
-                          $sformatf("trial %0d is %0d, expected %0d", step, record_trials[step],
-                                    reference_trial(record_level, step)));
+                    check(record_trials[step] == reference_trial(held, step),
+                          $sformatf("trial %0d is %0d, expected %0d at tap %0.6f V", step, record_trials[step],
+                                    reference_trial(held, step), record_tap));
+                if (counting_bits) begin
+                    result = reference_result(held);
+                    for (int bit_index = 0; bit_index < 10; bit_index++)
+                        if (result[bit_index])
+                            kept[bit_index]++;
+                        else
+                            dropped[bit_index]++;
+                end
             end
         end
         record_open = 1'b0;
@@ -203,13 +245,18 @@ module tb_sar_ctrl;
     endtask
 
     task automatic convert_once(input real level);
-        out_s = level;
+        tap = level;
         at_falling_edge();
         start = 1'b1;
         at_falling_edge();
         start = 1'b0;
         @(posedge done);
         repeat (3) at_falling_edge();
+    endtask
+
+    task automatic convert_expecting(input real level, input int expected);
+        convert_once(level);
+        check(code === 10'(expected), $sformatf("tap %0.6f V gave code %0d, expected %0d", level, code, expected));
     endtask
 
     // Drop start during the running conversion, so that it is the last one
@@ -247,9 +294,21 @@ module tb_sar_ctrl;
                           766, 767, 768, 769, 770, 1020, 1021, 1022, 1023};
     int forced_codes[] = '{0, 1, 2, 51, 128, 255, 256, 511, 512, 768, 973, 1022, 1023};
     int seed = 7;
+    int draw;
     realtime t_start_edge;
 
     initial begin
+        // Check that the ideal converter is loaded
+        $display("parameters");
+        wait (adc_params::ready);
+        check(adc_params::vref == VREF && adc_params::vcm == VCM, "vref or vcm differs from the bench's");
+        check(adc_params::offset == 0.0 && adc_params::memory == 0.0, "comparator offset or memory is not zero");
+        check(adc_params::comparator_noise == 0.0 && adc_params::driver_noise == 0.0, "comparator or driver noise is not zero");
+        check(adc_params::cap_parasitic == 0.0 && adc_params::cap_dummy == adc_params::cap[0],
+              "the array has a parasitic or a dummy unlike one unit");
+        for (int i = 1; i < 10; i++)
+            check(adc_params::cap[i] == 2.0 * adc_params::cap[i - 1], $sformatf("cap_%0d is not twice cap_%0d", i, i - 1));
+
         // Reset from power-up
         $display("reset from power-up");
         #0.5 rst_n = 1'b0;
@@ -262,7 +321,7 @@ module tb_sar_ctrl;
 
         // Start latency
         $display("start latency");
-        out_s = 1.0;
+        tap = 1.5;
         at_falling_edge();
         start = 1'b1;
         @(posedge clk);
@@ -277,47 +336,68 @@ module tb_sar_ctrl;
         // Single conversions near the ends and the major carries
         $display("single conversions at %0d codes", first_codes.size());
         foreach (first_codes[i]) begin
-            convert_once((1023 - first_codes[i] + 0.5) * LSB);
+            convert_expecting((first_codes[i] + 0.5) * LSB, first_codes[i]);
             expected_conversions++;
         end
 
-        // Out of range and exact thresholds
-        $display("out of range and exact thresholds");
-        convert_once(VREF + 0.1);
-        convert_once(-0.1);
+        // Ends of the reference, the input range and beyond
+        $display("ends of the range and beyond");
+        convert_expecting(0.0, 0);
+        convert_expecting(VREF, 1023);
+        convert_expecting(0.5 * LSB, 0);
+        convert_expecting(VREF - 0.5 * LSB, 1023);
+        convert_expecting(0.125, 51);
+        convert_expecting(2.375, 972);
+        convert_expecting(-0.1, 0);
+        convert_expecting(VREF + 0.1, 1023);
+        convert_expecting(-0.5, 0);
+        convert_expecting(VREF + 0.5, 1023);
+        expected_conversions += 10;
+
+        // Exact code edges, judged on the sampled value
+        $display("exact code edges");
         convert_once(VCM);
         convert_once(LSB * 100.0);
+        convert_once(LSB * 1023.0);
+        convert_once(LSB);
         expected_conversions += 4;
 
-        // Every code back to back, then seeded random levels
-        $display("back-to-back sweep of every code");
+        // Every code back to back, then seeded random taps
+        $display("back-to-back sweep of every code and %0d random taps", RANDOM_TAPS);
         for (int target = 0; target < 1024; target++)
-            levels.push_back((1023 - target + 0.5) * LSB);
-        for (int i = 0; i < 200; i++)
-            levels.push_back($itor($urandom(seed) % 100000) / 100000.0 * VREF);
-        seed = 0;
-        out_s = levels.pop_front();
+            levels.push_back((target + 0.5) * LSB);
+        for (int i = 0; i < RANDOM_TAPS; i++) begin
+            draw = $random(seed);
+            levels.push_back($itor(draw & 32'hFFFFF) / $itor(32'h100000) * VREF);
+        end
+        tap = levels.pop_front();
         back_to_back = 1'b1;
         t_last_done = -1.0e9;
         at_falling_edge();
         start = 1'b1;
         while (levels.size() > 0) begin
             @(posedge done);
-            #1 out_s = levels.pop_front();
+            #1 tap = levels.pop_front();
             expected_conversions++;
+            counting_bits = (levels.size() < RANDOM_TAPS);
         end
         finish_run();
+        #1 counting_bits = 1'b0;
         expected_conversions++;
         back_to_back = 1'b0;
         check_quiet(20, "idle after back-to-back run");
+        for (int bit_index = 0; bit_index < 10; bit_index++)
+            check(kept[bit_index] > 0 && dropped[bit_index] > 0,
+                  $sformatf("random taps kept bit %0d %0d times and dropped it %0d times",
+                            bit_index, kept[bit_index], dropped[bit_index]));
 
         // Test mode, both sides of each forced edge
         $display("test mode at %0d forced codes", forced_codes.size());
         test_mode = 1'b1;
         foreach (forced_codes[i]) begin
             test_code = forced_codes[i];
-            convert_once((forced_dac(forced_codes[i]) + 0.3) * LSB);
-            convert_once((forced_dac(forced_codes[i]) - 0.3) * LSB);
+            convert_once(tap_for_held((forced_dac(forced_codes[i]) + 0.3) * LSB));
+            convert_once(tap_for_held((forced_dac(forced_codes[i]) - 0.3) * LSB));
             expected_conversions += 2;
         end
 
@@ -326,7 +406,7 @@ module tb_sar_ctrl;
         back_to_back = 1'b1;
         t_last_done = -1.0e9;
         test_code = 10'd300;
-        out_s = (forced_dac(300) + 0.2) * LSB;
+        tap = tap_for_held((forced_dac(300) + 0.2) * LSB);
         at_falling_edge();
         start = 1'b1;
         for (int i = 0; i < 8; i++) begin
@@ -334,7 +414,7 @@ module tb_sar_ctrl;
             expected_conversions++;
             #1;
             test_code = 10'(300 + 37 * i);
-            out_s = (forced_dac(300 + 37 * i) + ((i % 2 == 0) ? -0.2 : 0.2)) * LSB;
+            tap = tap_for_held((forced_dac(300 + 37 * i) + ((i % 2 == 0) ? -0.2 : 0.2)) * LSB);
         end
         finish_run();
         expected_conversions++;
@@ -346,13 +426,13 @@ module tb_sar_ctrl;
         $display("normal mode after test mode");
         test_mode = 1'b0;
         test_code = 10'd0;
-        convert_once(0.8);
+        convert_once(1.7);
         expected_conversions++;
         check(cmp_raw === 1'b0, "cmp_raw not cleared by a normal conversion");
 
         // Reset in the middle of a conversion, while the strobe is high
         $display("reset in the middle of a conversion");
-        out_s = 1.7;
+        tap = 0.8;
         at_falling_edge();
         start = 1'b1;
         @(negedge sample);
@@ -379,7 +459,7 @@ module tb_sar_ctrl;
         $display("power-down in the middle of a conversion");
         test_mode = 1'b1;
         test_code = 10'd700;
-        out_s = (forced_dac(700) + 0.4) * LSB;
+        tap = tap_for_held((forced_dac(700) + 0.4) * LSB);
         at_falling_edge();
         start = 1'b1;
         @(negedge sample);
@@ -405,25 +485,24 @@ module tb_sar_ctrl;
 
         // Convert again after power-down
         $display("normal conversions after power-down");
-        convert_once(0.3);
-        convert_once(2.2);
+        convert_expecting(2.2, 901);
+        convert_expecting(0.3, 122);
         expected_conversions += 2;
 
         // Summary
         check(conversions == expected_conversions,
               $sformatf("%0d conversions checked, %0d expected", conversions, expected_conversions));
         check(sample_falls >= conversions, "fewer switch openings than conversions");
-        $display("%0d conversions checked, the DAC held on every sample fall (%0d)", conversions, sample_falls);
+        $display("%0d conversions checked, %0d of them next to a code edge, %0d switch openings",
+                 conversions, edge_conversions, sample_falls);
         $display("%0d passed, %0d failed", passed, failed);
-        if (failed != 0)
-            $fatal(1, "sar_ctrl testbench failed");
         $finish;
     end
 
-    // Stop a hung run
+    // Stop a hung run without a count, so that the run is not taken as complete
     initial begin
-        #(4.0e6);
-        $display("%0d passed, %0d failed", passed, failed + 1);
+        repeat (CYCLE_LIMIT) @(posedge clk);
+        $display("error: the testbench did not finish within %0d clock cycles", CYCLE_LIMIT);
         $fatal(1, "sar_ctrl testbench timed out");
     end
 

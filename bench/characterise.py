@@ -1,0 +1,305 @@
+#!/usr/bin/env python3
+"""Block parameters of the converter model."""
+
+import math
+import os
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import decks  # noqa: E402
+import records  # noqa: E402
+
+BOLTZMANN = 1.380649e-23
+BITS = 10
+LEVELS = 9
+TAPS = [0.125 + 0.28125 * level for level in range(LEVELS)]
+
+# Hold record: the switch must have been closed this long, and the top plate is read this
+# long after it opens, once it has stopped moving
+CLOSED_MIN = 375e-9
+HOLD_DELAY = 10e-9
+SETTLE_SPAN = 4e-9
+SETTLE_BAND = 50e-6
+
+# Threshold searches of the comparator deck: the first bracket, the second one's around the
+# first threshold, the resolution and the overdrive
+SPAN = 0.04
+SECOND_SPAN = 2.5e-3
+RESOLUTION = 20e-6
+OVERDRIVE = 0.6
+
+# Lone rppd resistor of the comparator deck
+CHECK_CURRENT = 1e-6
+CHECK_TOLERANCE = 0.1
+
+NAMES = (["temperature", "vref", "vcm"]
+         + [f"hold_tap_{level}" for level in range(LEVELS)]
+         + [f"hold_top_{level}" for level in range(LEVELS)]
+         + [f"cap_{bit}" for bit in range(BITS)]
+         + ["cap_dummy", "cap_parasitic", "offset", "memory", "comparator_noise", "driver_noise"])
+
+DECKS = ("model_hold", "model_caps", "model_comparator", "model_driver_noise")
+
+
+def hold_instants(record, count=LEVELS):
+    """Instants at which the held top plate is read, one after each opening of the switch."""
+    time, on, top = records.column(record, "time"), records.column(record, "on"), records.column(record, "top")
+    if on.max() - on.min() < 1.0:
+        raise records.RecordError(f"the switch drive swings only {on.max() - on.min():.3f} V")
+    middle = 0.5 * (on.min() + on.max())
+    openings = records.crossings(time, on, middle, rising=False)
+    closings = records.crossings(time, on, middle, rising=True)
+    if len(openings) != count:
+        raise records.RecordError(f"the switch opens {len(openings)} times, not {count}")
+
+    instants = []
+    for opening in openings:
+        earlier = closings[closings < opening]
+        closed = opening - (earlier[-1] if len(earlier) else time[0])
+        if closed < CLOSED_MIN:
+            raise records.RecordError(f"the switch was closed only {closed * 1e9:.1f} ns before it opened at {opening * 1e9:.1f} ns")
+        instant = opening + HOLD_DELAY
+        later = closings[closings > opening]
+        if len(later) and later[0] < instant:
+            raise records.RecordError(f"the switch closes again at {later[0] * 1e9:.1f} ns, before the hold is read")
+        drift = records.value_at(time, top, instant) - records.value_at(time, top, instant - SETTLE_SPAN)
+        if abs(drift) > SETTLE_BAND:
+            raise records.RecordError(f"the top plate still moves by {drift * 1e6:.1f} uV at {instant * 1e9:.1f} ns")
+        instants.append(instant)
+    return instants
+
+
+def held(record, name, instants):
+    time, values = records.column(record, "time"), records.column(record, name)
+    return [records.value_at(time, values, instant) for instant in instants]
+
+
+def trial_steps(log):
+    """Trials that the comparator deck echoed, as (overdrive, trial, decision volts), in order."""
+    steps = []
+    for line in log.splitlines():
+        if not line.startswith("trial"):
+            continue
+        fields = line.split()
+        try:
+            if len(fields) != 4:
+                raise ValueError
+            steps.append(tuple(float(field) for field in fields[1:]))
+        except ValueError:
+            raise records.RecordError(f"unreadable trial line: {line.strip()}") from None
+    return steps
+
+
+def bisection_threshold(steps, dvdd, centre=0.0, span=SPAN):
+    """Threshold of one bisection from its trials and the decision volts read after each.
+
+    The trials are replayed, so a record whose trials do not follow its own decisions fails.
+    """
+    if not steps:
+        raise records.RecordError("the search holds no trials")
+    start = (centre - span, centre + span)
+    low, high = start
+    for trial, volts in steps:
+        middle = 0.5 * (low + high)
+        # Control-language values carry six digits
+        if abs(trial - middle) > 1e-7:
+            raise records.RecordError(f"trial {trial:.6g} V does not halve the bracket {low:.6g} to {high:.6g} V")
+        if volts > dvdd / 2:
+            high = trial
+        else:
+            low = trial
+    if low == start[0] or high == start[1]:
+        raise records.RecordError(f"the threshold lies outside {start[0] * 1e3:.3f} to {start[1] * 1e3:.3f} mV")
+    if high - low > RESOLUTION:
+        raise records.RecordError(f"the search ends {(high - low) * 1e6:.1f} uV wide")
+    return 0.5 * (low + high)
+
+
+def comparator_thresholds(steps, dvdd):
+    """Thresholds after a decision of 1 and after a decision of 0, the second searched around the first."""
+    unknown = [side for side, _, _ in steps if not any(math.isclose(side, sign * OVERDRIVE) for sign in (1, -1))]
+    if unknown:
+        raise records.RecordError(f"a trial follows an overdrive of {unknown[0]} V, not +-{OVERDRIVE} V")
+    after_one = bisection_threshold([(trial, volts) for side, trial, volts in steps if side > 0], dvdd)
+    after_zero = bisection_threshold([(trial, volts) for side, trial, volts in steps if side < 0], dvdd, after_one, SECOND_SPAN)
+    return after_one, after_zero
+
+
+def offset_and_memory(after_one, after_zero):
+    return 0.5 * (after_one + after_zero), 0.5 * (after_one - after_zero)
+
+
+def band_rms(frequency, density, low, high):
+    """RMS of a noise density (per root hertz) integrated from low to high."""
+    frequency, density = np.asarray(frequency, dtype=float), np.asarray(density, dtype=float)
+    if len(frequency) < 2 or np.any(np.diff(frequency) <= 0):
+        raise records.RecordError("the noise record holds no rising frequency sweep")
+    if np.any(density < 0) or not np.all(np.isfinite(density)):
+        raise records.RecordError("the noise record holds a negative or undefined density")
+    if low < frequency[0] or high > frequency[-1] or high <= low:
+        raise records.RecordError(f"the band {low:.4g} to {high:.4g} Hz is not inside the sweep")
+    inside = (frequency > low) & (frequency < high)
+    grid = np.concatenate(([low], frequency[inside], [high]))
+    power = np.interp(grid, frequency, density ** 2)
+    return float(np.sqrt(np.trapezoid(power, grid)))
+
+
+def corner_frequency(frequency, gain):
+    """Frequency at which gain first falls 3 dB below its value at the start of the sweep."""
+    level = gain[0] / math.sqrt(2)
+    below = np.flatnonzero(gain < level)
+    if gain[0] <= 0 or not len(below) or below[0] == 0:
+        raise records.RecordError("the preamplifier's gain does not fall 3 dB within the sweep")
+    index = below[0]
+    # Interpolate on log frequency between the two points around the corner
+    span = np.log(frequency[index]) - np.log(frequency[index - 1])
+    share = (gain[index - 1] - level) / (gain[index - 1] - gain[index])
+    return float(np.exp(np.log(frequency[index - 1]) + share * span))
+
+
+def comparator_noise(record):
+    """Input-referred noise up to the preamplifier's noise bandwidth, pi/2 times its corner."""
+    frequency = records.column(record, "frequency")
+    output, referred = records.column(record, "onoise_spectrum"), records.column(record, "inoise_spectrum")
+    if np.any(referred <= 0):
+        raise records.RecordError("the input-referred noise holds a value that is not positive")
+    corner = corner_frequency(frequency, output / referred)
+    return band_rms(frequency, referred, frequency[0], 0.5 * math.pi * corner)
+
+
+def driver_noise(record):
+    frequency = records.column(record, "frequency")
+    return band_rms(frequency, records.column(record, "onoise_spectrum"), frequency[0], frequency[-1])
+
+
+def check_resistor_noise(density, resistance, temperature):
+    """Fail unless a resistor's noise density is within CHECK_TOLERANCE of 4kTR."""
+    expected = 4 * BOLTZMANN * temperature * resistance
+    if resistance <= 0 or not abs(density ** 2 / expected - 1) <= CHECK_TOLERANCE:
+        raise records.RecordError(f"the lone rppd resistor of {resistance:.4g} Ohm gives {density ** 2:.4g} V^2/Hz of noise, "
+                                  f"not within {CHECK_TOLERANCE:.0%} of 4kTR = {expected:.4g} V^2/Hz")
+
+
+def capacitances(currents, frequency):
+    """Bit, dummy and top-plate parasitic capacitances from an AC record at 1 V."""
+    omega = 2 * math.pi * frequency
+
+    def farads(name, sign):
+        try:
+            current = sign * currents[name]
+        except KeyError:
+            raise records.RecordError(f"the AC record has no current {name}") from None
+        if current.imag <= 0 or abs(current.real) > 0.01 * current.imag:
+            raise records.RecordError(f"{name} = {current:.4g} A is not the current of a capacitor")
+        return current.imag / omega
+
+    found = {f"cap_{bit}": farads(f"i(vb{bit})", 1) for bit in range(BITS)}
+    found["cap_dummy"] = farads("i(vbd)", 1)
+    top = farads("i(vtop)", -1)
+    array = sum(found.values())
+    if top < array:
+        raise records.RecordError(f"the top plate holds {top * 1e15:.3f} fF, less than its bits and dummy ({array * 1e15:.3f} fF)")
+    found["cap_parasitic"] = top - array
+    return found
+
+
+def write_params(params, path):
+    missing = [name for name in NAMES if name not in params]
+    if missing:
+        raise records.RecordError(f"no value for {', '.join(missing)}")
+    lines = ["# Block parameters of the converter model"]
+    lines += [f"{name} {float(params[name])!r}" for name in NAMES]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def deck_text(name, header, netlist):
+    """Project deck with signoff's models and cells, and the kit's buffer where the netlist lacks it."""
+    return decks.load(name, header, netlist)
+
+
+def run(name, header, netlist, folder, cpu_seconds):
+    print(f"characterise: {name}", flush=True)
+    # Take the CPU time from the finished child, because ngspice's rusage prints none here
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log = decks.run_deck(name, deck_text(name, header, netlist), folder)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu_seconds[name] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    print(f"characterise: {name} took {cpu_seconds[name]:.2f} CPU-s", flush=True)
+    return log
+
+
+def characterise(folder, header, netlist, cpu_seconds=None):
+    """Parameters of the model at the corner and sample that header and netlist give, by name."""
+    folder = Path(folder)
+    temperature = records.environment_number("SIGNOFF_TEMP") + 273.15
+    dvdd = records.environment_number("SIGNOFF_DVDD")
+    for path in (header, netlist):
+        if not Path(path).is_file():
+            raise records.RecordError(f"{path} is missing")
+    folder.mkdir(parents=True, exist_ok=True)
+    decks.prepare(folder)
+    cpu_seconds = {} if cpu_seconds is None else cpu_seconds
+    params = {"temperature": temperature}
+
+    # Hold the tap at nine levels
+    run("model_hold", header, netlist, folder, cpu_seconds)
+    hold = records.read(folder / "model_hold.txt", ["time", "on", "top", "vref", "vcm"])
+    instants = hold_instants(hold)
+    params["vref"] = float(np.mean(held(hold, "vref", instants)))
+    params["vcm"] = float(np.mean(held(hold, "vcm", instants)))
+    for level, (tap, top) in enumerate(zip(TAPS, held(hold, "top", instants))):
+        params[f"hold_tap_{level}"] = tap
+        params[f"hold_top_{level}"] = top
+
+    # Read the array's capacitances
+    run("model_caps", header, netlist, folder, cpu_seconds)
+    params.update(capacitances(*records.read_ac(folder / "model_caps.txt")))
+
+    # Search the comparator's thresholds and take its noise
+    log = run("model_comparator", header, netlist, folder, cpu_seconds)
+    found = decks.figures(log)
+    resistance = decks.figure(found, "check_volts") / CHECK_CURRENT
+    check = records.read(folder / "model_rppd_noise.txt", ["frequency", "onoise_spectrum"])
+    check_resistor_noise(float(records.column(check, "onoise_spectrum")[0]), resistance, temperature)
+    after_one, after_zero = comparator_thresholds(trial_steps(log), dvdd)
+    shift = decks.figure(found, "base_volts") - decks.figure(found, "vcm_level")
+    params["offset"], params["memory"] = offset_and_memory(after_one + shift, after_zero + shift)
+    params["comparator_noise"] = comparator_noise(
+        records.read(folder / "model_comparator_noise.txt", ["frequency", "onoise_spectrum", "inoise_spectrum"]))
+
+    # Take the driver's noise into the sampling load
+    run("model_driver_noise", header, netlist, folder, cpu_seconds)
+    params["driver_noise"] = driver_noise(records.read(folder / "model_driver_noise.txt", ["frequency", "onoise_spectrum"]))
+    return params
+
+
+def report(params):
+    """Lines of the parameters in the units a reader expects."""
+    lines = [f"temperature = {params['temperature']:.2f}", f"vref = {params['vref']:.6f}", f"vcm = {params['vcm']:.6f}"]
+    lines += [f"hold_tap_{level} = {params[f'hold_tap_{level}']:.5f}" for level in range(LEVELS)]
+    lines += [f"hold_top_{level} = {params[f'hold_top_{level}']:.6f}" for level in range(LEVELS)]
+    lines += [f"{name}_ff = {params[name] * 1e15:.4f}" for name in [f"cap_{bit}" for bit in range(BITS)] + ["cap_dummy", "cap_parasitic"]]
+    lines += [f"offset_mv = {params['offset'] * 1e3:.4f}", f"memory_mv = {params['memory'] * 1e3:.4f}"]
+    # ngspice has no periodic noise analysis, so the comparator's noise is the preamplifier's
+    # with the latch held in reset, an estimate
+    lines += ["characterise: the comparator noise below is an estimate from .noise with the latch in reset",
+              f"comparator_noise_uv = {params['comparator_noise'] * 1e6:.2f}",
+              f"driver_noise_uv = {params['driver_noise'] * 1e6:.2f}"]
+    return lines
+
+
+def main():
+    folder = Path(records.environment_text("SIGNOFF_DIR"))
+    cpu_seconds = {}
+    params = characterise(folder, records.environment_text("SIGNOFF_HEADER"), records.environment_text("SIGNOFF_NETLIST"), cpu_seconds)
+    write_params(params, folder / "model.params")
+    print("\n".join(report(params)))
+    print(f"characterise: {sum(cpu_seconds.values()):.1f} CPU-s in all")
+
+
+if __name__ == "__main__":
+    records.run(main)

@@ -1,0 +1,75 @@
+#!/usr/bin/env python3
+"""Converter model at one corner and sample."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import characterise  # noqa: E402
+import model_sim  # noqa: E402
+import records  # noqa: E402
+import spectrum  # noqa: E402
+
+BOLTZMANN = 1.380649e-23
+
+
+def noise_seed():
+    """The mismatch sample's seed, which also seeds the model's noise; 1 at a corner without samples."""
+    text = os.environ.get("SIGNOFF_SEED", "").strip()
+    if not text:
+        print("model: no mismatch sample, so the model's noise takes seed 1", flush=True)
+        return 1
+    try:
+        return int(text)
+    except ValueError:
+        raise records.RecordError(f"SIGNOFF_SEED = {text!r} is not a whole number") from None
+
+
+def parameters(folder):
+    """Characterise the blocks in folder/blocks through signoff's models and cells, and write folder/model.params."""
+    header, netlist = records.environment_text("SIGNOFF_HEADER"), records.environment_text("SIGNOFF_NETLIST")
+    blocks = Path(folder) / "blocks"
+    blocks.mkdir(parents=True, exist_ok=True)
+    print("model: characterising the blocks", flush=True)
+    found = characterise.characterise(blocks, header, netlist)
+    path = Path(folder) / "model.params"
+    characterise.write_params(found, path)
+    print(f"model: wrote {path}", flush=True)
+    for line in characterise.report(found):
+        if not line.startswith(("hold_", "cap_")) or line.startswith("cap_parasitic"):
+            print(line)
+    print(f"input_noise_uv = {input_noise(found) * 1e6:.2f}")
+    return path
+
+
+def input_noise(params):
+    """Noise of one decision referred to the top plate: kT/C at sampling, the driver's and the comparator's."""
+    capacitance = sum(params[f"cap_{bit}"] for bit in range(10)) + params["cap_dummy"] + params["cap_parasitic"]
+    sampled = BOLTZMANN * params["temperature"] / capacitance
+    return math.sqrt(sampled + params["driver_noise"] ** 2 + params["comparator_noise"] ** 2)
+
+
+def main():
+    folder = Path(records.environment_text("SIGNOFF_DIR"))
+    seed = noise_seed()
+    params = parameters(folder)
+
+    # Run the sine and the ramp
+    work = folder / "model"
+    vvp = model_sim.compile_model(work)
+    sine = model_sim.run_model("sine", params, seed, work, vvp=vvp)
+    ramp = model_sim.run_model("ramp", params, seed, work, vvp=vvp)
+
+    sndr = spectrum.sndr_db(sine.codes)
+    print("model: the comparator and driver noise are estimates from .noise, because ngspice has "
+          "no periodic noise analysis, and sndr_db and enob include them")
+    print(f"sndr_db = {sndr:.3f}")
+    print(f"enob = {spectrum.enob(sndr):.3f}")
+    print(f"dnl_lsb = {spectrum.dnl_lsb(ramp.codes):.4f}")
+    print(f"model_cpu_s = {sine.cpu_seconds + ramp.cpu_seconds:.2f}")
+
+
+if __name__ == "__main__":
+    records.run(main)

@@ -1,0 +1,59 @@
+Sampled top plate against the tap at nine levels
+.include $ROOT/bench/tap.spice
+
+* Keep these blocks first and in this order in every model deck. The kit draws each
+* instance's mismatch in netlist order, so one seed gives one sample only in one order.
+xcmp top vcm 0 decision ib_cmp avdd 0 comparator
+xbias avdd 0 pd ib_drv ib_cmp bias
+xref vref vcm 0 refdiv
+xdac top bot9 bot8 bot7 bot6 bot5 bot4 bot3 bot2 bot1 bot0 dummy cdac
+xsw out top on on_b avdd 0 tgate
+xdrv avdd 0 vin vcm out ib_drv pd driver
+xd9 avdd bot9 vref 0 dacdrv
+xd8 0 bot8 vref 0 dacdrv
+xd7 0 bot7 vref 0 dacdrv
+xd6 0 bot6 vref 0 dacdrv
+xd5 0 bot5 vref 0 dacdrv
+xd4 0 bot4 vref 0 dacdrv
+xd3 0 bot3 vref 0 dacdrv
+xd2 0 bot2 vref 0 dacdrv
+xd1 0 bot1 vref 0 dacdrv
+xd0 0 bot0 vref 0 dacdrv
+xdd 0 dummy vref 0 dacdrv
+xtap mon vin 0 tap_divider
+
+* Supply the rails and the reference pin
+vavdd avdd 0 {vdd}
+vdvdd dvdd 0 {dvdd}
+vvref vref_src 0 2.5
+rvref vref_src vref 1
+cvref vref 0 100n
+vpd pd 0 0
+
+* Route load between the driver and the switch
+xroute out 0 cparasitic C=20f
+
+* Step the tap by 0.28125 V every 400 ns, 2 ns before the switch closes again, so the
+* held plate is read on a still tap
+vmon mon 0 pwl(0 0.25 398n 0.25 399n 0.8125 798n 0.8125 799n 1.375 1198n 1.375 1199n 1.9375
++ 1598n 1.9375 1599n 2.5 1998n 2.5 1999n 3.0625 2398n 3.0625 2399n 3.625 2798n 3.625 2799n
++ 4.1875 3198n 4.1875 3199n 4.75)
+
+* Open the switch for the last 20 ns of every level, from a kit buffer through the shifter
+vsample sample_pin 0 pulse({dvdd} 0 380n 1n 1n 18n 400n)
+xbuf sample sample_pin dvdd 0 sg13g2_buf_1
+xshift sample on on_b dvdd avdd 0 lvlshift
+
+.ic v(xcmp.q)=0
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(on) v(top) v(vref) v(vcm)
+* Cap the step at 10 ns. A free step rings through the levels and costs more, and a 1 ns cap
+* costs half as much again for holds that agree within 2 uV.
+tran 0.5n 3600n 0 10n
+wrdata model_hold.txt v(on) v(top) v(vref) v(vcm)
+.endc
+.end

@@ -22,19 +22,6 @@ blocks run from avdd (2.7 to 3.6 V) on sg13_hv devices, and the logic from dvdd 
                      code[9:0] done cmp_raw <-------------------------------+  |    |    |
 ```
 
-The driver is a Miller-compensated two-stage amplifier with a class-AB push-pull output
-whose quiescent current is held by a translinear loop, after the compact rail-to-rail
-amplifier in "A Compact Power-Efficient 3V CMOS Rail-to-Rail Input/Output Operational
-Amplifier for VLSI Cell Libraries" (Hogervorst, Tero, Eschauzier and Huijsing, ISSCC 1994,
-paper FA 14.1). Its PMOS input pair sits at vcm = 1.25 V. The tap's own 10 kOhm and 10 kOhm
-of on-chip rppd form the input resistor, and 20 kOhm of rppd the feedback resistor, so
-out = 2.5 V - tap. The controller undoes the inversion, so the code
-rises with the tap.
-
-The datasheet is [doc/datasheet.md](doc/datasheet.md). The review of the plan and its status
-are in [doc/design_review.rst](doc/design_review.rst), and the design failures met so far in
-[doc/failures.md](doc/failures.md).
-
 ## Results
 
 Every figure below comes from `signoff run signoff/adc.toml` and `signoff run
@@ -75,6 +62,21 @@ passives, and the whole converter at two, and every row was met
 ([doc/crossings.md](doc/crossings.md)). The items that are still open, with their reasons, are
 listed in signoff/pending, which CI prints. CI took 26 minutes and 122 CPU-minutes on 8 cores
 ([doc/simulation_cost.md](doc/simulation_cost.md)).
+
+## Design
+
+The driver is a Miller-compensated two-stage amplifier with a class-AB push-pull output
+whose quiescent current is held by a translinear loop, after the compact rail-to-rail
+amplifier in "A Compact Power-Efficient 3V CMOS Rail-to-Rail Input/Output Operational
+Amplifier for VLSI Cell Libraries" (Hogervorst, Tero, Eschauzier and Huijsing, ISSCC 1994,
+paper FA 14.1). Its PMOS input pair sits at vcm = 1.25 V. The tap's own 10 kOhm and 10 kOhm
+of on-chip rppd form the input resistor, and 20 kOhm of rppd the feedback resistor, so
+out = 2.5 V - tap. The controller undoes the inversion, so the code
+rises with the tap.
+
+The datasheet is [doc/datasheet.md](doc/datasheet.md). The review of the plan and its status
+are in [doc/design_review.rst](doc/design_review.rst), and the design failures met so far in
+[doc/failures.md](doc/failures.md).
 
 ## Using it
 

@@ -112,6 +112,24 @@ a 0.6 V step to well under 1 uV in 12 ns.
 voided in the runs that signoff makes. The bench now averages the supply current over fixed
 times in the control block.
 
+**Preamplifier gain below its target.** The model's characterisation measured the
+preamplifier's gain from inp to dp - dm at 4.5 to 4.8 over the corners (DC sweep, schematic),
+against the 8 that the plan set and the 11 to 15 that the schematic's note claimed. The input
+pair runs at about 80 uS for 10 uA, not the 0.2 mS that the note assumed. Two fixes were
+tried, each with `signoff sim signoff/adc.toml comparator` at the corners named:
+
+- A 32 um pair in four fingers with 71 kOhm loads gave a gain of 9.2 to 10.1, but the
+  comparator decided the 1.2 mV after a 0.6 V overdrive wrongly at ss_hot (both supplies),
+  because the wider pair and the longer loads slow the recovery of dp and dm.
+- The same pair with 65 kOhm loads gave a gain of 8.4 to 9.2 and met both comparator rows at
+  all five corners (recovery 3.07 ns at worst), but the comparator's memory of the previous
+  decision grew from -0.22 to -0.8 mV, and the model's SNDR fell to 54.4 to 56.0 dB over five
+  samples at tt and ss_hot, below the specification's 56 dB (`signoff sim signoff/adc.toml
+  model --corner tt,ss_hot`). The original pair gave 57.6 to 57.9 dB in the same run.
+
+The original 8 um pair and 57 kOhm loads stay, and the schematic's notes now give the measured
+gain. The gain target is recorded as missed in the design review.
+
 ## Bias and start-up
 
 **Power-down pin driven at mid-rail.** The start-up deck connected the kit buffer cell with its
@@ -184,3 +202,19 @@ current).
 run at tt cost 9 min 11 s of CPU for 8.2 us of simulated time, too close to the 10 CPU-minute
 limit. The whole-converter decks now use KLU and a 0.5 ns step limit, which gave the same eight
 codes in 4 min 39 s.
+
+**Whole-converter runs over the CPU budget.** With the agree bench, the range deck and the
+model added, the converter decks at 9.5 to 14 CPU-minutes a run would have taken CI far past
+150 CPU-minutes. Over three conversions at tt, reltol 1e-3 with steps of at most 2 ns moved the
+top plate at every decision instant by at most 8 uV against reltol 1e-4 with 0.5 ns steps, and
+no code moved. A convert run at ss_hot then took 4.3 CPU-minutes instead of 14.2 and gave the
+same ten codes as before (`signoff sim signoff/adc.toml convert --corner ss_hot`). The
+convert, testmode, range and supply decks now use these settings.
+
+## Model
+
+**Driver noise read before the switch.** The first characterisation integrated the driver's
+noise at its output, where the switch and the array do not yet filter it, and gave 573 uV at
+tt. The noise is now read on the top plate, where it is sampled, which gave 529 uV. The top
+plate's noise holds the switch's own kT/C, which the model adds once more (26 uV).
+
