@@ -12,16 +12,32 @@ class RecordError(Exception):
     """A record that is missing, garbled or does not hold what a measurement needs."""
 
 
+def lines_of(path):
+    """The words of every line of a text record that is not blank."""
+    path = Path(path)
+    if not path.is_file():
+        raise RecordError(f"{path} is missing")
+    return [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
+
+
+def numbers(rows, path):
+    """The rows as an array of finite numbers."""
+    try:
+        found = np.array(rows, dtype=float)
+    except ValueError as error:
+        raise RecordError(f"{path}: {error}") from None
+    if not np.all(np.isfinite(found)):
+        raise RecordError(f"{path} holds a value that is not a number")
+    return found
+
+
 def read(path, names=None):
     """Columns of a wrdata file, by name.
 
     A file written with wr_vecnames names its own columns, and names, if given, must match them.
     A file without that header needs names, one for each of its columns.
     """
-    path = Path(path)
-    if not path.is_file():
-        raise RecordError(f"{path} is missing")
-    lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    lines = lines_of(path)
     if not lines:
         raise RecordError(f"{path} is empty")
     header = [re.sub(r"^v\((.*)\)$", r"\1", name.lower()) for name in lines[0]]
@@ -37,15 +53,10 @@ def read(path, names=None):
         raise RecordError(f"{path} holds fewer than two samples")
     if any(len(row) != len(header) for row in rows):
         raise RecordError(f"{path}: a row has other than {len(header)} columns")
-    try:
-        table = np.array(rows, dtype=float)
-    except ValueError as error:
-        raise RecordError(f"{path}: {error}") from None
-    if not np.all(np.isfinite(table)):
-        raise RecordError(f"{path} holds a value that is not a number")
-    if np.any(np.diff(table[:, 0]) < 0):
+    found = numbers(rows, path)
+    if np.any(np.diff(found[:, 0]) < 0):
         raise RecordError(f"{path}: {header[0]} runs backwards")
-    return {name: table[:, index] for index, name in enumerate(header)}
+    return {name: found[:, index] for index, name in enumerate(header)}
 
 
 def table(record):
@@ -55,10 +66,7 @@ def table(record):
 
 def read_ac(path):
     """Complex source currents of a one-frequency AC record written with wr_vecnames, by name, and the frequency."""
-    path = Path(path)
-    if not path.is_file():
-        raise RecordError(f"{path} is missing")
-    lines = [line.split() for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    lines = lines_of(path)
     if len(lines) != 2:
         raise RecordError(f"{path} holds {len(lines)} lines, expected a header and one frequency")
     names, values = lines
@@ -66,20 +74,15 @@ def read_ac(path):
         raise RecordError(f"{path} does not start with the frequency and pairs of columns")
     if len(values) != len(names):
         raise RecordError(f"{path}: {len(values)} values under {len(names)} names")
-    try:
-        numbers = np.array(values, dtype=float)
-    except ValueError as error:
-        raise RecordError(f"{path}: {error}") from None
-    if not np.all(np.isfinite(numbers)):
-        raise RecordError(f"{path} holds a value that is not a number")
+    found = numbers(values, path)
     currents = {}
     for index in range(1, len(names), 2):
         if names[index] != names[index + 1]:
             raise RecordError(f"{path}: column {index} is {names[index]} but its imaginary part is {names[index + 1]}")
-        currents[names[index].lower()] = complex(numbers[index], numbers[index + 1])
-    if numbers[0] <= 0:
-        raise RecordError(f"{path}: frequency {numbers[0]} is not positive")
-    return currents, numbers[0]
+        currents[names[index].lower()] = complex(found[index], found[index + 1])
+    if found[0] <= 0:
+        raise RecordError(f"{path}: frequency {found[0]} is not positive")
+    return currents, found[0]
 
 
 def run_folder():
