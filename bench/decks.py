@@ -16,19 +16,19 @@ def expand(text, root, kit_root, base=None):
 
     The d_cosim wrapper names its compiled controller under $ROOT, which ngspice does not
     expand inside an included file, so project files are inlined rather than included.
-    A relative include is a project file beside the deck, in base.
+    A relative include is inlined when it names a project file beside the deck, in base;
+    any other is left for ngspice to read from the run folder.
     """
     lines = []
     for line in text.splitlines():
         found = re.match(r"\s*\.include\s+\$ROOT/(\S+)", line, re.IGNORECASE)
         relative = re.match(r"\s*\.include\s+([^$/\s]\S*)", line, re.IGNORECASE)
-        if found or (relative and base is not None):
-            path = Path(root) / found.group(1) if found else (Path(base) / relative.group(1)).resolve()
+        beside = (Path(base) / relative.group(1)).resolve() if relative and base is not None else None
+        if found or (beside is not None and beside.is_file()):
+            path = Path(root) / found.group(1) if found else beside
             if not path.is_file():
                 raise records.RecordError(f"{path} is missing")
             lines.append(expand(path.read_text(), root, kit_root, path.parent))
-        elif relative:
-            raise records.RecordError(f"the relative include {relative.group(1)} has no folder to be read from")
         else:
             lines.append(line.replace("$ROOT", str(root)).replace("$PDK_ROOT", str(kit_root)))
     return "\n".join(lines)

@@ -39,7 +39,9 @@ xrcheck rcheck 0 0 rppd w=0.5e-6 l=110e-6 b=0 m=1
 
 * Keep KLU out of this deck, because it breaks .noise
 .ic v(xcmp.q)=0
-.options method=gear reltol=1e-4
+* Tighten chgtol as the comparator bench does, because the default stopped the search with
+* 'timestep too small' at ib_cmp in one mismatch sample at ff_cold
+.options method=gear reltol=1e-4 chgtol=1e-16
 .control
 set num_threads=1
 set wr_singlescale

@@ -96,14 +96,12 @@ class Expand(unittest.TestCase):
         self.assertIn(".subckt tap b", text)
         self.assertNotIn(".include", text)
 
-    def test_relative_include_without_a_folder_fails(self):
-        with self.assertRaises(records.RecordError):
-            decks.expand("Title\n.include tap.spice\n", "/root", "/kit")
-
-    def test_missing_relative_include_fails(self):
+    def test_run_folder_include_is_left_to_ngspice(self):
+        print("  case: an include written in the run folder, such as a replayed source")
         with tempfile.TemporaryDirectory() as folder:
-            with self.assertRaises(records.RecordError):
-                decks.expand("Title\n.include absent.spice\n", folder, "/kit", folder)
+            text = decks.expand("Title\n.include cmp_source.spice\n", folder, "/kit", folder)
+        self.assertIn(".include cmp_source.spice", text)
+        self.assertIn(".include tap.spice", decks.expand("Title\n.include tap.spice\n", "/root", "/kit"))
 
 
 class KitCells(unittest.TestCase):

@@ -81,8 +81,9 @@ are in [doc/design_review.rst](doc/design_review.rst), and the design failures m
 ## Using it
 
 You need the IHP SG13G2 PDK under `PDK_ROOT` (default /opt/pdk), ngspice 45 or later,
-xschem, Magic, Icarus Verilog, Yosys with read_slang, Python 3 with NumPy and the klayout
-module, and `signoff`, the project's sign-off command. `make` stops with a message when one of
+xschem, Magic, Icarus Verilog, Yosys with read_slang, OpenROAD with its flow scripts under
+`FLOW_HOME` (default /opt/orfs/flow), KLayout, Python 3 with NumPy and the klayout module, and
+`signoff`, the project's sign-off command. `make` stops with a message when one of
 them is missing.
 
 ```
@@ -96,9 +97,15 @@ whole converter) and signoff/driver.toml (the drawn driver alone). Only SIGNOFF 
 signed off. SIGNOFF OPEN means that every failure is on the list in signoff/pending, which CI
 prints, and the design is not yet signed off.
 
+`make model-check` characterises the blocks at tt, runs the model once and fails when its SNDR
+is below 56 dB; it takes about half a minute. `make flow` takes the controller through the
+kit's OpenROAD flow in build/flow and prints its slack and violations.
+
 `make crossings` runs the crossings that the locked corners leave out and rewrites
 doc/crossings.md; it takes about 25 minutes on 8 cores and is not part of CI. `make layout-png`
-redraws the picture of the layout in doc/driver_layout.png.
+redraws the picture of the layout in doc/driver_layout.png. `python3 doc/plots.py` and
+`python3 doc/tables.py` redraw the datasheet's plots and its corner table from the records of
+a `signoff run`; the plots need matplotlib, which CI does not install.
 
 ## Layout of the repository
 
@@ -107,9 +114,10 @@ redraws the picture of the layout in doc/driver_layout.png.
 | xschem/ | leaf schematics, with the generator of the DAC array beside its output |
 | spice/ | the analog top level and the d_cosim wrapper of the controller, hand-written |
 | rtl/ | the controller |
-| flow/ | synthesis script and netlist converter for the controller |
+| model/ | the real-number SystemVerilog model of the converter, its run bench and its ideal parameters |
+| flow/ | synthesis script, netlist converter and OpenROAD flow of the controller |
 | layout/ | the driver's Magic script, the merge of its extracted fingers, the kit-rule measurement and the layout picture |
-| bench/ | ngspice decks, their measurement scripts, the tap divider and the crossings' configuration |
+| bench/ | ngspice decks, their measurement scripts, the model's characterisation and runner, the logic testbenches, the tap divider and the crossings' configuration |
 | signoff/ | the sign-off configurations, the copies of the locked limits and the pending list |
-| tests/ | tests of the measurement scripts, logic benches, test cases and planted faults |
+| tests/ | tests of the measurement scripts, test cases and planted faults |
 | doc/ | datasheet, design review, design failures, crossings, simulation cost and the plots |
