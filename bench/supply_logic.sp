@@ -43,10 +43,10 @@ xls_dac2 dac2 trial2 trial2_b dvdd_load avdd_load 0 lvlshift
 xls_dac1 dac1 trial1 trial1_b dvdd_load avdd_load 0 lvlshift
 xls_dac0 dac0 trial0 trial0_b dvdd_load avdd_load 0 lvlshift
 
-* Integrate with trap and step in 1 ns at most. With gear the run stops with 'timestep too
-* small' at a clock edge (at 0.34 to 1.5 us for steps of 1 to 5 ns, with itl4=40 too).
-* Stop just after the second done.
-.options method=trap reltol=1e-4 klu
+* Integrate with trap and the default solver, and step in 1 ns at most. With gear the run
+* stopped with 'timestep too small' at a clock edge on an older record, and with KLU on the
+* record of the converter deck at reltol 1e-3. Stop just after the second done.
+.options method=trap reltol=1e-4
 .save i(vdvdd) v(done)
 .tran 1n 2.3u
 

@@ -27,7 +27,7 @@ the specification was eased for any of them.
        driver, switch and DAC through one sample-to-hold edge at nine levels, at each corner
        and sample.
      - row model_agreement (bench agree)
-     - open: the model and the agree bench are not built yet (pending).
+     - met: the model is at most 1 LSB from the transistors at the eight taps at every corner (agree bench, signoff run, 2026-12-25). Where it differs by 1 LSB, the tap lies within 0.4 LSB of a code edge in the model (see M5).
    * - 2
      - The same switch charge bends the transfer by about 1.4 LSB between the end taps and
        the middle ones at tt, and rounding takes up to 1 LSB more, so the 2 LSB row has no
@@ -72,7 +72,7 @@ the specification was eased for any of them.
      - No DAC bit changes on the edge where sample falls. The forced code is applied from
        cycle 7.
      - the controller's self-checking bench, on every conversion; row test_mode_edges
-     - met in Icarus: the controller's bench checks on every conversion, RTL and synthesised netlist, that no DAC bit changes on the edge where sample falls (tests/logic/run.sh, 0 failures).
+     - met in Icarus: the controller's bench checks on every conversion, RTL and synthesised netlist, that no DAC bit changes on the edge where sample falls (logic bench around the model, signoff run, 2026-12-25, 0 failures).
    * - 7
      - In test mode the held top plate is out_s - D vref/1024 + vcm, so forced code 51 with
        the tap at 95% puts it at -1.0 V, which forward-biases the switch junctions.
@@ -81,7 +81,7 @@ the specification was eased for any of them.
        the testmode bench stays inside it, and reset and power-down leave sample high with
        D = 512.
      - testmode bench; reset and power-down checks in the controller's bench
-     - met: the testmode deck keeps the tap within 30 mV of each forced edge, and the controller's reset test shows sample high with D = 512 after reset and power-down (tests/logic/run.sh). The datasheet states the window.
+     - met: the testmode deck keeps the tap within 30 mV of each forced edge, and the controller's reset test shows sample high with D = 512 after reset and power-down (logic bench, signoff run, 2026-12-25, 0 unknown outputs). The datasheet states the window.
    * - 8
      - Against the literal ideal edges, a 5% top-plate parasitic puts code 128's flip 18 LSB
        away, so the stretch row could never pass as first written.
@@ -100,7 +100,7 @@ the specification was eased for any of them.
        before the measured strobe, for both signs (figure recover_ns, the project's row
        comparator_recovery, 30 ns).
      - row comparator_recovery at every corner and both supplies
-     - met: recover_ns 1.1 to 2.9 ns at every corner and both supplies, and the convert bench's two taps beside codes 256 and 768 land within 0.62 LSB of the line at every corner (signoff run, 2026-12-25). The model's comparator has no memory of the previous decision yet; it is not built.
+     - met: recover_ns 1.1 to 2.9 ns at every corner and both supplies, and the convert bench's two taps beside codes 256 and 768 land within 0.62 LSB of the line at every corner (signoff run, 2026-12-25). The model's comparator shifts its threshold by the memory that the model bench finds after 0.6 V of each sign, -0.16 to -0.28 mV over the corners and samples.
    * - S2
      - After power-down, with start held high, the controller raises done 1 us after pd falls,
        long before the bias and the driver have settled, so the first conversions give wrong
@@ -237,3 +237,83 @@ operating-point, mismatch and corner runs.
        the corners, and the translinear loop holds it nearly in proportion.
      - row driver_gain; the driver's operating points
      - open: targets recorded as missed; no row binds them.
+
+Review of the model and the controller's sign-off
+=================================================
+
+The model's block characterisation, the agree bench and the controller's flow were read
+against the plan's budgets and run at every corner in CI. The findings below come from those
+runs (signoff run, 2026-12-25, clean-clone CI) and from hand runs named in each row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 16 16
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - M1
+     - The comparator's preamplifier gives a gain of 4.5 to 4.8 over the corners (DC sweep of
+       inp against dp - dm, schematic), against the plan's 8. The input pair runs at about
+       80 uS for 10 uA, not the 0.2 mS that the schematic's note assumed.
+     - low
+     - none that holds. A 32 um pair with 71 kOhm loads failed the recovery row at ss_hot, and
+       with 65 kOhm loads it met the comparator rows but raised the memory to -0.8 mV and
+       pulled the model's SNDR to 54.4 dB (doc/failures.md). The original pair stays, and its
+       notes give the measured gain.
+     - comparator bench; model bench (offset, memory, noise)
+     - open: target recorded as missed; no row binds it. Its cost is in the model's SNDR, which
+       meets its row.
+   * - M2
+     - The comparator's input noise, estimated from .noise with the latch in reset, is 272 to
+       383 uV rms over the corners, against the plan's 0.3 mV.
+     - low
+     - none; it follows from M1.
+     - model bench, figure comparator_noise_uv
+     - open: target missed at tt, ss_hot and ff_hot; the model's SNDR carries it.
+   * - M3
+     - The driver's noise sampled on the top plate is 428 to 595 uV rms, the largest noise in
+       the converter, and the plan had no budget for it. Its density is about 100 nV per root
+       hertz from 1 to 10 MHz, well above the 26 nV of its 20 kOhm resistors.
+     - medium
+     - none to the circuit. The model carries it at every corner and sample.
+     - model bench, figure driver_noise_uv; row model_sndr
+     - open: the specification's 56 dB holds with 1.0 dB of margin at worst (ff_hot).
+   * - M4
+     - The model's DNL from a ramp of 16 conversions a code is 0.55 to 0.68 LSB, above the
+       stretch row's 0.5 LSB. About a third of it is the histogram's own spread: with 64
+       conversions a code one sample at tt gave 0.51 instead of 0.62 LSB (model_sim.py, hand
+       run). The rest is the comparator's memory and the capacitor mismatch.
+     - low
+     - none; the ramp stays at 16 a code, because the model rows run 25 times in CI.
+     - stretch row model_dnl
+     - open: stretch row missed, printed.
+   * - M5
+     - At ff_cold four of the eight taps convert 1 LSB apart in the model and the transistors.
+       The model's residue at those taps lies 0.07 to 0.39 LSB from a code edge, and in three of
+       them the transistors' top plate sits higher than the model's, so the model misses a
+       shift of up to about 0.4 LSB there. The comparator's kickback onto the floating top plate,
+       which the trim search on a driven source does not see, is the likely cause; it was not
+       simulated on its own.
+     - medium
+     - none yet. The row holds, because a 2 LSB difference needs an error of more than 1 LSB.
+     - row model_agreement (agree bench) at every corner
+     - met at 1 LSB at every corner; the cause is open.
+   * - M6
+     - The model's memory is a fixed shift by the sign of the previous decision, measured after
+       0.6 V of overdrive. Most decisions follow a far smaller input, so the model overstates
+       the memory there and its SNDR is pessimistic.
+     - low
+     - none; it errs on the safe side.
+     - model bench
+     - accepted.
+   * - M7
+     - The controller's hold slack at the fast corner after routing is 0.099 ns, set by the flow's
+       hold margin of 0.1 ns, so it has almost no margin of its own.
+     - low
+     - none; the sign-off timing uses the routed parasitics and the 5% derate.
+     - row logic_slack (flow bench)
+     - met: 0.099 ns at worst (fast corner, hold).

@@ -198,6 +198,15 @@ through 50 Ohm into only the cells' few femtofarads. It now carries 1 pF of cap_
 would, and both records run through with 1 ns steps (0.0157 and 0.0158 mA of controller
 current).
 
+**Controller deck stopped at a clock edge a third time.** Once the converter deck ran at
+reltol 1e-3, its comparator record changed, and the controller deck stopped with 'timestep too
+small' at the clk node at 0.72 us (signoff run, 2026-12-25, CI). On that record a plain 1 pF pad
+in place of the cap_cmim pad stopped at 1.63 us, 2 ns clock edges at 0.47 us and 0.25 ns steps
+at 1.06 us, while trap without KLU and gear with KLU both ran through (0.0158 and 0.0156 mA of
+controller current). The deck now runs trap without KLU. The runs are deterministic, so the
+record that CI replays is the one that was tried, but a change of the converter deck can move
+the failure again.
+
 **Run time close to the limit.** With the default solver and a 0.2 ns step limit, one convert
 run at tt cost 9 min 11 s of CPU for 8.2 us of simulated time, too close to the 10 CPU-minute
 limit. The whole-converter decks now use KLU and a 0.5 ns step limit, which gave the same eight
