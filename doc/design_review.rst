@@ -89,7 +89,7 @@ the specification was eased for any of them.
      - The edge error is measured against the line through the converter's own end points,
        found in the same run.
      - row test_mode_edges
-     - met at tt: 0.67 LSB against the end-point line (testmode bench, signoff run, 2026-12-25).
+     - met at tt: 0.645 LSB against the end-point line (testmode bench, signoff run, 2026-12-25).
    * - S1
      - No bench resolves a small input straight after a large one. At a tap of 1.874 V bit 9
        leaves -624 mV on the comparator and bit 8 then +1 mV. If 10 mV of the old overdrive
@@ -281,7 +281,7 @@ runs (signoff run, 2026-12-25, clean-clone CI) and from hand runs named in each 
      - medium
      - none to the circuit. The model carries it at every corner and sample.
      - model bench, figure driver_noise_uv; row model_sndr
-     - open: the specification's 56 dB holds with 1.0 dB of margin at worst (ff_hot).
+     - open: the specification's 56 dB holds with 0.97 dB of margin at worst (ff_hot, sample 2).
    * - M4
      - The model's DNL from a ramp of 16 conversions a code is 0.55 to 0.68 LSB, above the
        stretch row's 0.5 LSB. About a third of it is the histogram's own spread: with 64

@@ -143,8 +143,9 @@ def main():
     spec = Path(args.spec)
     transfer(spec / "convert" / "tt" / "convert.txt", 1.2, HERE / "transfer_tt.png", f"convert bench, tt, driver extracted ({args.name})")
     startup(spec / "startup" / "tt" / "startup.txt", HERE / "startup_tt.png", f"startup bench, tt, driver extracted ({args.name})")
-    sine_spectrum(spec / "model" / "tt" / "model" / "sine_codes.txt", HERE / "spectrum_tt.png", f"model sine, tt ({args.name})")
-    dnl(spec / "model" / "tt" / "model" / "ramp_codes.txt", HERE / "dnl_tt.png", f"model ramp, tt ({args.name})")
+    model = spec / "model" / "tt_sample_1" / "model"
+    sine_spectrum(model / "sine_codes.txt", HERE / "spectrum_tt.png", f"model sine, tt, sample 1 ({args.name})")
+    dnl(model / "ramp_codes.txt", HERE / "dnl_tt.png", f"model ramp, tt, sample 1 ({args.name})")
     step(spec / "settle" / "tt" / "settle.txt", HERE / "step_tt.png", f"settle bench, tt, driver extracted ({args.name})")
     bode(spec / "loop" / "tt", HERE / "bode_tt.png", f"loop bench, tt, driver extracted ({args.name})")
 

@@ -25,11 +25,14 @@ blocks run from avdd (2.7 to 3.6 V) on sg13_hv devices, and the logic from dvdd 
 ## Results
 
 Every figure below comes from `signoff run signoff/adc.toml` and `signoff run
-signoff/driver.toml` in `bash .ci/run` on a clean clone on 2026-12-25, which ended in SIGNOFF
-OPEN for both. The driver is simulated as its extracted layout (capacitance only, with its parallel fingers
-merged into multi-finger devices), and every other block as its schematic with estimated wire
-loads. The corners are tt (3.3 V, 27 C), ss_hot
-(2.7 V, 125 C), ss_cold (2.7 V, -40 C), ff_cold (3.6 V, -40 C) and ff_hot (2.7 V, 125 C).
+signoff/driver.toml` in `bash .ci/run` on a clean clone on 2026-12-25, which ended in SIGNOFF PASS for
+signoff/adc.toml and SIGNOFF OPEN for signoff/driver.toml, whose two open rows are the kit-rule
+measurements that signoff refuses to run.
+Transistor figures are simulated with the driver as its extracted layout (capacitance only, with
+its parallel fingers merged into multi-finger devices) and every other block as its schematic
+with estimated wire loads. Model figures come from the real-number model, whose parameters are
+characterised on the same netlists at each corner and sample. The corners are tt (3.3 V, 27 C),
+ss_hot (2.7 V, 125 C), ss_cold (2.7 V, -40 C), ff_cold (3.6 V, -40 C) and ff_hot (2.7 V, 125 C).
 
 | Row | Limit | tt | Worst corner | Margin | Status |
 |---|---|---|---|---|---|
@@ -42,26 +45,36 @@ loads. The corners are tt (3.3 V, 27 C), ss_hot
 | Driver open-loop gain, out 0.1 to 2.4 V at 2.7 V | 66 dB | 79.6 dB | 68.4 dB, ff_hot | 2.4 dB | met |
 | Comparator resolves 1.2 mV, avdd 2.7 and 3.6 V | 30 ns | 1.87 ns | 2.92 ns, ss_hot, 2.7 V | 27.1 ns | met |
 | Comparator recovers from 0.6 V of the other sign (project row) | 30 ns | 1.88 ns | 2.95 ns, ss_hot, 2.7 V | 27.1 ns | met |
-| Supply current at 1 MS/s | 1.0 mA | 0.571 mA | typical only | 0.43 mA | met |
+| Supply current at 1 MS/s | 1.0 mA | 0.571 mA | typical only | 0.429 mA | met |
 | Bias start-up after the ramp and after pd | 10 us | 0.23 us | 0.33 us, ss_cold | 9.67 us | met |
+| Model SNDR, 99.85 kHz sine, five mismatch samples a corner (model) | 56 dB | 57.57 dB | 56.97 dB, ff_hot | 0.97 dB | met |
+| Model against transistors, eight taps (agree) | 1 LSB | 1 LSB | 1 LSB at every corner | none | met |
+| Controller bench around the model, RTL and netlist (logic) | 0 failures | 0 | no corner | | met |
+| Reset test, unknown outputs (logic) | 0 | 0 | no corner | | met |
+| Controller slack after routing, slow and fast, 5% derate (flow) | 0 ns | 0.099 ns | hold, fast corner | 0.099 ns | met |
+| Controller routing and antenna violations (flow) | 0 | 0 | no corner | | met |
+| 0 V and 2.5 V taps clamp, codes 0 and 1023 (project rows) | below 51, above 972 | 0 and 1023 | the same at ss_cold | 51 codes | met |
+| Conversion right after out-of-range taps, reset and pd (project row) | 1 LSB | 0 LSB | 0 LSB, ss_cold | 1 LSB | met |
 | DAC's own DNL from its bit capacitances, 30 fixed-seed samples (project row) | 0.5 LSB | 0.36 LSB, worst sample | tt only | 0.14 LSB | met |
+| Model DNL, five mismatch samples a corner (stretch) | 0.5 LSB | 0.68 LSB | 0.68 LSB, ff_hot | -0.18 LSB | missed, gates nothing |
 | Hold-step bend of the sampling switch (project stretch row) | 0.5 LSB | 0.43 LSB | 0.57 LSB, ff_cold | -0.07 LSB | missed at ff_cold, gates nothing |
-| Test-mode code edges against the end-point line (stretch) | 1 LSB | 0.67 LSB | typical only | 0.33 LSB | met |
+| Test-mode code edges against the end-point line (stretch) | 1 LSB | 0.645 LSB | typical only | 0.355 LSB | met |
 | Driver layout: DRC, LVS and extraction | no error, a match | | layout only | | met: 0 errors, 50 devices and 7 ports, 1495 fF of wiring |
 | LU.b tie distance and wide-metal spacing on the driver (project measurement) | 20 um, 0 | 11.8 um, 0 | layout only | 8.2 um | met in the project tests; open in signoff, which refuses the bench |
-| Model SNDR, model DNL, model against transistors | | | | | model not built, pending |
-| Logic bench, reset test, slack and routing of the controller | | | | | command benches not built, pending |
 
-The loop crosses at 11.0 to 18.0 MHz over the corners (14.3 MHz at tt), and the driver slews
-at 41.7 to 93.9 V/us. On its schematic the driver's gain was 68.3 dB at ff_hot, and 67.1 to
-69.0 dB over 100 fixed-seed mismatch samples there (`signoff sim signoff/adc.toml gain --corner
-ff_hot --schematic --samples 100 --seed 7`). The untrimmed offset is -16.3 LSB and the
-gain error +3.1% at tt; the datasheet gives their spread and the way to correct codes with them.
-`make crossings` ran the blocks at twelve more crossings of process, supply, temperature and
-passives, and the whole converter at two, and every row was met
-([doc/crossings.md](doc/crossings.md)). The items that are still open, with their reasons, are
-listed in signoff/pending, which CI prints. CI took 26 minutes and 122 CPU-minutes on 8 cores
-([doc/simulation_cost.md](doc/simulation_cost.md)).
+The planted faults are caught: the bias kick wired to the wrong gate fails the startup row, the
+driver's pair well tied to avdd fails LVS, the controller's code left uninverted fails the logic
+bench, and a DAC array whose bit 4 has half its units pulls the model's SNDR to 39.2 dB, below
+56 dB, in `make model-check`. The loop crosses at 11.0 to 18.0 MHz over the corners (14.3 MHz at
+tt), and the driver slews at 41.7 to 93.9 V/us. On its schematic the driver's gain was 68.3 dB at
+ff_hot, and 67.1 to 69.0 dB over 100 fixed-seed mismatch samples there (`signoff sim
+signoff/adc.toml gain --corner ff_hot --schematic --samples 100 --seed 7`). The untrimmed offset
+is -16.3 LSB and the gain error +3.1% at tt; the datasheet gives their spread, the noise, the
+figure of merit and the way to correct codes. `make crossings` ran the blocks at twelve more
+crossings of process, supply, temperature and passives, and the whole converter at two, and
+every row was met ([doc/crossings.md](doc/crossings.md)). The items that are still open, with
+their reasons, are listed in signoff/pending, which CI prints. CI took 21 minutes and
+130 CPU-minutes on 8 cores ([doc/simulation_cost.md](doc/simulation_cost.md)).
 
 ## Design
 

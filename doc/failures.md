@@ -225,5 +225,5 @@ convert, testmode, range and supply decks now use these settings.
 **Driver noise read before the switch.** The first characterisation integrated the driver's
 noise at its output, where the switch and the array do not yet filter it, and gave 573 uV at
 tt. The noise is now read on the top plate, where it is sampled, which gave 529 uV. The top
-plate's noise holds the switch's own kT/C, which the model adds once more (26 uV).
+plate's noise holds the switch's own kT/C, which the model adds once more (25 to 27 uV rms over the corners).
 

@@ -2,48 +2,64 @@
 
 CI runs the project's tests, then `signoff run` on signoff/adc.toml and signoff/driver.toml
 with eight jobs. On a clean clone on 2026-12-25 on this 8-core machine, the whole of
-`bash .ci/run` took 26 min 25 s of wall time and 122 min 27 s of CPU time (user and system, from
-`/usr/bin/time`), against the aims of 30 minutes and about 100 CPU-minutes. The CPU aim is
-missed by about a fifth. The wall time is set by the convert runs, of which two start only when
-cores come free, and by the planted fault, which reruns the startup bench at every corner after
-the rows are done. The CPU time is mostly the seven convert runs. The planted fault's five
-startup runs, the driver's configuration (DRC, LVS, extraction and five loop runs in under a
-minute of wall time) and the build and tests make up the rest.
+`bash .ci/run` took 20 min 57 s of wall time and 130 min 12 s of CPU time (user and system,
+from `/usr/bin/time`), against the limits of 30 minutes and 150 CPU-minutes. A machine with two
+cores would need about 65 minutes of its 120.
 
-The figures below are the wall time of each run in that CI run, from its deck's creation to its
-measurement, with eight runs side by side. Each ngspice run has one thread, so a run's wall time
-is close to its CPU time.
+The figures below are the wall time of each run in that CI run, from the creation of its run
+folder to its measurement, with eight runs side by side. Each ngspice run has one thread, so a
+run's wall time is close to its CPU time.
 
 | Bench | Runs | Each | All |
 |---|---|---|---|
-| convert, five corners and two mismatch samples at tt | 7 | 9.5 to 14.2 min | 78.7 min |
-| supply, both decks | 1 | 12.3 min | 12.3 min |
-| testmode | 1 | 10.4 min | 10.4 min |
-| startup | 5 | 0.7 to 1.2 min | 4.4 min |
-| comparator, two supplies | 10 | 0.3 min at most | 3.3 min |
-| holdstep | 5 | 0.7 min at most | 2.7 min |
-| settle, gain and loop | 15 | 0.2 min at most | 1.1 min |
-| dac, 30 mismatch samples | 30 | under 2 s | 0.4 min |
+| convert, five corners and two mismatch samples at tt | 7 | 4.7 to 5.1 min | 34.3 min |
+| agree, five corners, each with its own transistor run and characterisation | 5 | 4.6 to 5.5 min | 25.9 min |
+| model, five corners with five mismatch samples each | 25 | 0.75 to 1.07 min | 22.2 min |
+| supply, both decks | 1 | 12.2 min | 12.2 min |
+| range, tt and ss_cold | 2 | 4.0 to 4.2 min | 8.2 min |
+| startup | 5 | 0.8 to 1.3 min | 4.9 min |
+| testmode | 1 | 4.7 min | 4.7 min |
+| comparator, two supplies | 10 | 0.3 to 0.4 min | 3.6 min |
+| holdstep | 5 | 0.4 to 0.6 min | 2.5 min |
+| flow, OpenROAD on two threads | 1 | 1.9 min | 1.9 min |
+| settle, gain and loop, both configurations | 20 | 0.2 min at most | 1.3 min |
+| dac, 30 mismatch samples | 30 | under 1 s | 0.4 min |
+| logic | 1 | 5 s | 0.1 min |
 
-A convert run at tt with three other simulations beside it took 10 min 10 s of CPU
-(`signoff sim signoff/adc.toml convert --corner tt`, 2026-12-25), against 10.7 min in CI. The first cut measured 6 min 24 s for the same deck beside
-one other simulation. A run of the deck's first two conversions took 159 s with the first cut's
-driver and 161 s with the present driver's schematic, both beside four other simulations, so
-the present driver is not what made the deck dearer.
+The planted faults took 136 s on signoff/adc.toml: the startup bench at every corner for the
+bias fault, the logic bench for the controller fault, and `make model-check` (the model once at
+tt, about 30 s) for the DAC fault. The build, the layout and its extraction, the project's
+tests and the driver's configuration make up the rest.
+
+## Converter decks
+
+The convert, agree, testmode, range and supply decks solve with KLU (the supply bench's
+controller deck aside), reltol 1e-3 and steps of at most 2 ns. Over the first three conversions
+at tt, these settings moved the top plate at every decision instant by at most 8 uV (0.003 LSB)
+against reltol 1e-4 with 0.5 ns steps, gave the same codes, and took about half the CPU time. A
+convert run at ss_hot then took 4.3 CPU-minutes instead of the 14.2 minutes of the previous CI
+run, with the same ten codes. A whole-converter run now stays well within its 10 CPU-minutes.
 
 The drawn driver is simulated with its parallel fingers merged (layout/merge.py). With Magic's
-netlist as it comes, one PSP instance a finger (366 against 49), the convert run at tt took
-24 min 20 s of CPU.
+netlist as it comes, one PSP instance a finger (366 against 49), a convert run at tt took
+24 min 20 s of CPU at the older settings.
 
-Every whole-converter deck solves with KLU and limits the time step to 0.5 ns. Loosening
-reltol from 1e-4 to 1e-3 took the first two conversions from 124 s to 76 s, but it was not
-adopted, because the comparator decides on about 1 mV of the top plate.
+## Model bench
+
+One model run costs about a CPU-minute: the nine-level hold deck about 11 s, the array's AC run
+under 1 s, the comparator's two trim searches with its .noise about 33 s, the driver's .noise
+about 1 s, and the model's sine and ramp in Icarus about 8 s. The comparator deck runs with
+chgtol 1e-16, as the comparator bench does, which doubles its time but stops the
+'timestep too small' that one mismatch sample at ff_cold gave with the default.
+
+## Supply bench
 
 The controller as the kit's transistor cells (217 cells) costs far more than the rest of the
 converter, because each of its devices is a PSP model. A single supply deck with the
 controller's cells and the analog path together took 23 min 45 s of CPU for 2.375 us. The
-supply bench therefore runs two decks. The first runs the whole converter with the
-controller in Icarus and measures avdd, vref and the analog blocks' share of dvdd. The second
-runs the controller's cells alone, loaded by the 13 level shifters on separate supplies,
-replays the comparator decisions that the first recorded, and measures the controller's own
-dvdd current. The bench checks that both decks raise done at the same instants.
+supply bench therefore runs two decks. The first runs the whole converter with the controller
+in Icarus and measures avdd, vref and the analog blocks' share of dvdd. The second runs the
+controller's cells alone, loaded by the 13 level shifters on separate supplies, replays the
+comparator decisions that the first recorded, and measures the controller's own dvdd current.
+The bench checks that both decks raise done at the same instants. The controller deck runs
+without KLU, which makes it the dearer of the two.
