@@ -293,15 +293,22 @@ runs (signoff run, 2026-12-25, clean-clone CI) and from hand runs named in each 
      - open: stretch row missed, printed.
    * - M5
      - At ff_cold four of the eight taps convert 1 LSB apart in the model and the transistors.
-       The model's residue at those taps lies 0.07 to 0.39 LSB from a code edge, and in three of
-       them the transistors' top plate sits higher than the model's, so the model misses a
-       shift of up to about 0.4 LSB there. The comparator's kickback onto the floating top plate,
-       which the trim search on a driven source does not see, is the likely cause; it was not
-       simulated on its own.
+       The model's residue at those taps lies 0.07 to 0.39 LSB from a code edge. A hand run of
+       the agree bench's transistor deck at ff_cold with the top plate saved (first three
+       taps) put the held top plate within 0.07 LSB of the model's and the top plate before
+       every strobe within 0.09 LSB of the model's, and vcm within 0.11 mV, so the array, the
+       switch and the hold table agree. The difference lies in the comparator's threshold in
+       the converter, which must differ from the trim search's by at least 0.45 mV at the first
+       tap and 0.33 mV at the second, in opposite directions, so it moves with the decisions
+       before it.
+       The trim search strobes a driven 6 pF source, so it sees neither the kickback onto the
+       floating top plate during a decision nor memory after small inputs.
      - medium
      - none yet. The row holds, because a 2 LSB difference needs an error of more than 1 LSB.
+       A trim search on a floating input behind the switch would measure the threshold as the
+       converter sees it.
      - row model_agreement (agree bench) at every corner
-     - met at 1 LSB at every corner; the cause is open.
+     - met at 1 LSB at every corner; the comparator's in-circuit threshold is not modelled.
    * - M6
      - The model's memory is a fixed shift by the sign of the previous decision, measured after
        0.6 V of overdrive. Most decisions follow a far smaller input, so the model overstates
