@@ -45,7 +45,8 @@ xls_dac0 dac0 trial0 trial0_b dvdd_load avdd_load 0 lvlshift
 
 * Integrate with trap and the default solver, and step in 1 ns at most. With gear the run
 * stopped with 'timestep too small' at a clock edge on an older record, and with KLU on the
-* record of the converter deck at reltol 1e-3. Stop just after the second done.
+* record of the converter deck at reltol 1e-3. bench/supply.py reruns the deck with gear and
+* KLU when trap stops so. Stop just after the second done.
 .options method=trap reltol=1e-4
 .save i(vdvdd) v(done)
 .tran 1n 2.3u

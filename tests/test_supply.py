@@ -4,6 +4,7 @@ import re
 import sys
 import tempfile
 import unittest
+from unittest import mock
 from pathlib import Path
 
 import numpy as np
@@ -102,6 +103,50 @@ class Expand(unittest.TestCase):
             text = decks.expand("Title\n.include cmp_source.spice\n", folder, "/kit", folder)
         self.assertIn(".include cmp_source.spice", text)
         self.assertIn(".include tap.spice", decks.expand("Title\n.include tap.spice\n", "/root", "/kit"))
+
+
+class Controller(unittest.TestCase):
+    DECK = "Controller\n.options method=trap reltol=1e-4\n.tran 1n 2.3u\n"
+
+    def run_with(self, outcomes):
+        """Run the controller deck against a stand-in for ngspice that gives outcomes in turn."""
+        texts = []
+
+        def stand_in(name, text, folder):
+            texts.append(text)
+            outcome = outcomes[len(texts) - 1]
+            if outcome.startswith("fail:"):
+                (Path(folder) / f"{name}.log").write_text(outcome[5:])
+                raise records.RecordError(f"ngspice failed on {name}")
+            return outcome
+
+        with tempfile.TemporaryDirectory() as folder, mock.patch.object(supply.decks, "run_deck", side_effect=stand_in):
+            found = supply.run_controller(self.DECK, folder)
+        return found, texts
+
+    def test_trap_run_is_kept(self):
+        found, texts = self.run_with(["logic_ma = 0.0158\n"])
+        self.assertEqual(found["logic_ma"], [0.0158])
+        self.assertEqual(len(texts), 1)
+
+    def test_time_step_failure_runs_gear(self):
+        print("  case: trap stops at a clock edge, gear runs through")
+        found, texts = self.run_with(["fail:doAnalyses: TRAN:  Timestep too small; trouble with node clk\n", "logic_ma = 0.0156\n"])
+        self.assertEqual(found["logic_ma"], [0.0156])
+        self.assertIn(".options method=gear reltol=1e-4 klu", texts[1])
+        self.assertNotIn("method=trap", texts[1])
+
+    def test_other_failure_is_not_retried(self):
+        with self.assertRaises(records.RecordError):
+            self.run_with(["fail:Error: unknown subckt\n", "logic_ma = 0.0156\n"])
+
+    def test_both_failing_fails(self):
+        with self.assertRaises(records.RecordError):
+            self.run_with(["fail:Timestep too small\n", "fail:Timestep too small\n"])
+
+    def test_deck_without_the_trap_line_fails(self):
+        with self.assertRaises(records.RecordError):
+            supply.run_controller("Controller\n.tran 1n 2.3u\n", "/tmp")
 
 
 class KitCells(unittest.TestCase):

@@ -203,9 +203,10 @@ reltol 1e-3, its comparator record changed, and the controller deck stopped with
 small' at the clk node at 0.72 us (signoff run, 2026-12-25, CI). On that record a plain 1 pF pad
 in place of the cap_cmim pad stopped at 1.63 us, 2 ns clock edges at 0.47 us and 0.25 ns steps
 at 1.06 us, while trap without KLU and gear with KLU both ran through (0.0158 and 0.0156 mA of
-controller current). The deck now runs trap without KLU. The runs are deterministic, so the
-record that CI replays is the one that was tried, but a change of the converter deck can move
-the failure again.
+controller current). The deck now runs trap without KLU. Two CI runs of the same commit gave
+figures that differed in the fourth digit, so the record that CI replays is not exactly the one
+that was tried, and the bench reruns the controller deck with gear and KLU when trap stops with
+'timestep too small'. The bench prints which method ran.
 
 **Run time close to the limit.** With the default solver and a 0.2 ns step limit, one convert
 run at tt cost 9 min 11 s of CPU for 8.2 us of simulated time, too close to the 10 CPU-minute
