@@ -73,8 +73,8 @@ is -16.3 LSB and the gain error +3.1% at tt; the datasheet gives their spread, t
 figure of merit and the way to correct codes. `make crossings` ran the blocks at twelve more
 crossings of process, supply, temperature and passives, and the whole converter at two, and
 every row was met ([doc/crossings.md](doc/crossings.md)). The items that are still open, with
-their reasons, are listed in signoff/pending, which CI prints. CI took 21 minutes and
-130 CPU-minutes on 8 cores ([doc/simulation_cost.md](doc/simulation_cost.md)).
+their reasons, are listed in signoff/pending, which CI prints. CI took 26 minutes and
+125 CPU-minutes on 8 cores ([doc/simulation_cost.md](doc/simulation_cost.md)).
 
 ## Design
 

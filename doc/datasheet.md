@@ -130,7 +130,7 @@ Values of the clean-clone CI run of 2026-12-25 (signoff run on signoff/adc.toml 
 | Driver phase margin with the DAC load (driver_phase_margin) | at least 55 deg | 62.59 | 64.03 | 63.18 | 60.14 | 60.34 | driver extracted |
 | Driver open-loop gain, output 0.1 to 2.4 V, at 2.7 V (driver_gain) | at least 66 dB | 79.61 | 74.17 | 83.82 | 81.89 | 68.38 | driver extracted |
 | Comparator resolves 1.2 mV from the logic's strobe edge, through its level shifter (comparator_resolve) | at most 30 ns | 1.867 | 2.919 | 2.392 | 1.292 | 2.048 | schematic |
-| Supply current of all blocks at 1 MS/s (supply_current) | at most 1 mA | 0.5711 |  |  |  |  | transistors, driver extracted, controller as kit cells |
+| Supply current of all blocks at 1 MS/s (supply_current) | at most 1 mA | 0.5709 |  |  |  |  | transistors, driver extracted, controller as kit cells |
 | Bias reaches its current after a supply ramp and after power-down (startup) | at most 10 us | 0.2264 | 0.2386 | 0.3284 | 0.2109 | 0.1794 | driver extracted |
 | Model SNDR, sine near 100 kHz, with capacitor mismatch (model_sndr) | at least 56 dB | 57.57 to 57.85 (5 samples) | 57.62 to 57.82 (5 samples) | 58.28 to 58.54 (5 samples) | 57.52 to 57.69 (5 samples) | 56.97 to 57.38 (5 samples) | model, blocks characterised with the driver extracted |
 | Model against transistors, eight DC inputs (model_agreement) | at most 1 LSB | 1 | 1 | 1 | 1 | 1 | model and transistors, driver extracted |

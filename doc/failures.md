@@ -206,7 +206,8 @@ at 1.06 us, while trap without KLU and gear with KLU both ran through (0.0158 an
 controller current). The deck now runs trap without KLU. Two CI runs of the same commit gave
 figures that differed in the fourth digit, so the record that CI replays is not exactly the one
 that was tried, and the bench reruns the controller deck with gear and KLU when trap stops with
-'timestep too small'. The bench prints which method ran.
+'timestep too small'. The bench prints which method ran. In the clean-clone CI run that followed,
+trap stopped again and the gear run went through (0.0156 mA of controller current).
 
 **Run time close to the limit.** With the default solver and a 0.2 ns step limit, one convert
 run at tt cost 9 min 11 s of CPU for 8.2 us of simulated time, too close to the 10 CPU-minute

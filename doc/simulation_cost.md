@@ -2,9 +2,12 @@
 
 CI runs the project's tests, then `signoff run` on signoff/adc.toml and signoff/driver.toml
 with eight jobs. On a clean clone on 2026-12-25 on this 8-core machine, the whole of
-`bash .ci/run` took 20 min 57 s of wall time and 130 min 12 s of CPU time (user and system,
+`bash .ci/run` took 25 min 39 s of wall time and 124 min 31 s of CPU time (user and system,
 from `/usr/bin/time`), against the limits of 30 minutes and 150 CPU-minutes. A machine with two
-cores would need about 65 minutes of its 120.
+cores would need about 62 minutes of its 120. The wall time is set by the supply bench, whose
+controller deck stopped at a clock edge with trap in that run and was run once more with gear and
+KLU. A clean-clone run of the commit before, where trap ran through, took 20 min 57 s and
+130 CPU-minutes.
 
 The figures below are the wall time of each run in that CI run, from the creation of its run
 folder to its measurement, with eight runs side by side. Each ngspice run has one thread, so a
@@ -12,21 +15,21 @@ run's wall time is close to its CPU time.
 
 | Bench | Runs | Each | All |
 |---|---|---|---|
-| convert, five corners and two mismatch samples at tt | 7 | 4.7 to 5.1 min | 34.3 min |
-| agree, five corners, each with its own transistor run and characterisation | 5 | 4.6 to 5.5 min | 25.9 min |
-| model, five corners with five mismatch samples each | 25 | 0.75 to 1.07 min | 22.2 min |
-| supply, both decks | 1 | 12.2 min | 12.2 min |
-| range, tt and ss_cold | 2 | 4.0 to 4.2 min | 8.2 min |
-| startup | 5 | 0.8 to 1.3 min | 4.9 min |
-| testmode | 1 | 4.7 min | 4.7 min |
-| comparator, two supplies | 10 | 0.3 to 0.4 min | 3.6 min |
-| holdstep | 5 | 0.4 to 0.6 min | 2.5 min |
-| flow, OpenROAD on two threads | 1 | 1.9 min | 1.9 min |
+| convert, five corners and two mismatch samples at tt | 7 | 4.1 to 4.9 min | 31.3 min |
+| agree, five corners, each with its own transistor run and characterisation | 5 | 4.1 to 4.6 min | 21.5 min |
+| supply, both decks and the controller deck's second run | 1 | 21.2 min | 21.2 min |
+| model, five corners with five mismatch samples each | 25 | 0.68 to 0.79 min | 18.5 min |
+| range, tt and ss_cold | 2 | 3.6 to 3.7 min | 7.3 min |
+| startup | 5 | 0.6 to 1.2 min | 4.3 min |
+| testmode | 1 | 4.2 min | 4.2 min |
+| comparator, two supplies | 10 | 0.3 min | 3.3 min |
+| holdstep | 5 | 0.4 to 0.5 min | 2.2 min |
+| flow, OpenROAD on two threads | 1 | 1.5 min | 1.5 min |
 | settle, gain and loop, both configurations | 20 | 0.2 min at most | 1.3 min |
-| dac, 30 mismatch samples | 30 | under 1 s | 0.4 min |
-| logic | 1 | 5 s | 0.1 min |
+| dac, 30 mismatch samples | 30 | under 1 s | 0.3 min |
+| logic | 1 | 3 s | 0.1 min |
 
-The planted faults took 136 s on signoff/adc.toml: the startup bench at every corner for the
+The planted faults took 131 s on signoff/adc.toml: the startup bench at every corner for the
 bias fault, the logic bench for the controller fault, and `make model-check` (the model once at
 tt, about 30 s) for the DAC fault. The build, the layout and its extraction, the project's
 tests and the driver's configuration make up the rest.
@@ -62,4 +65,5 @@ in Icarus and measures avdd, vref and the analog blocks' share of dvdd. The seco
 controller's cells alone, loaded by the 13 level shifters on separate supplies, replays the
 comparator decisions that the first recorded, and measures the controller's own dvdd current.
 The bench checks that both decks raise done at the same instants. The controller deck runs
-without KLU, which makes it the dearer of the two.
+trap without KLU, and once more with gear and KLU when trap stops at a clock edge, as it did in
+this run.
