@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import dac_post  # noqa: E402
 import decks  # noqa: E402
 import records  # noqa: E402
 
@@ -187,19 +188,9 @@ def check_resistor_noise(density, resistance, temperature):
 def capacitances(currents, frequency):
     """Bit, dummy and top-plate parasitic capacitances from an AC record at 1 V."""
     omega = 2 * math.pi * frequency
-
-    def farads(name, sign):
-        try:
-            current = sign * currents[name]
-        except KeyError:
-            raise records.RecordError(f"the AC record has no current {name}") from None
-        if current.imag <= 0 or abs(current.real) > 0.01 * current.imag:
-            raise records.RecordError(f"{name} = {current:.4g} A is not the current of a capacitor")
-        return current.imag / omega
-
-    found = {f"cap_{bit}": farads(f"i(vb{bit})", 1) for bit in range(BITS)}
-    found["cap_dummy"] = farads("i(vbd)", 1)
-    top = farads("i(vtop)", -1)
+    found = {f"cap_{bit}": dac_post.capacitance(currents, f"i(vb{bit})", omega, 1) for bit in range(BITS)}
+    found["cap_dummy"] = dac_post.capacitance(currents, "i(vbd)", omega, 1)
+    top = dac_post.capacitance(currents, "i(vtop)", omega, -1)
     array = sum(found.values())
     if top < array:
         raise records.RecordError(f"the top plate holds {top * 1e15:.3f} fF, less than its bits and dummy ({array * 1e15:.3f} fF)")
@@ -216,16 +207,11 @@ def write_params(params, path):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def deck_text(name, header, netlist):
-    """Project deck with signoff's models and cells, and the kit's buffer where the netlist lacks it."""
-    return decks.load(name, header, netlist)
-
-
 def run(name, header, netlist, folder, cpu_seconds):
     print(f"characterise: {name}", flush=True)
     # Take the CPU time from the finished child, because ngspice's rusage prints none here
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log = decks.run_deck(name, deck_text(name, header, netlist), folder)
+    log = decks.run_deck(name, decks.load(name, header, netlist), folder)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu_seconds[name] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
     print(f"characterise: {name} took {cpu_seconds[name]:.2f} CPU-s", flush=True)

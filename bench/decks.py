@@ -62,9 +62,9 @@ def figure(found, name, count=1):
 
 def run_deck(name, text, folder):
     """Run one deck in folder with the kit's ngspice set-up and return its log."""
+    folder = Path(folder)
     deck, log = folder / f"{name}.sp", folder / f"{name}.log"
     deck.write_text(text)
-    folder = Path(folder)
     done = subprocess.run(["ngspice", "-b", deck.name, "-o", log.name], cwd=folder, env=os.environ | {"PDK": "ihp-sg13g2"},
                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     (folder / f"{name}.console").write_text(done.stdout)

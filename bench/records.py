@@ -31,6 +31,11 @@ def numbers(rows, path):
     return found
 
 
+def column_name(name):
+    """A column's name as the measurements use it: lower case, without ngspice's v()."""
+    return re.sub(r"^v\((.*)\)$", r"\1", name.lower())
+
+
 def read(path, names=None):
     """Columns of a wrdata file, by name.
 
@@ -40,14 +45,14 @@ def read(path, names=None):
     lines = lines_of(path)
     if not lines:
         raise RecordError(f"{path} is empty")
-    header = [re.sub(r"^v\((.*)\)$", r"\1", name.lower()) for name in lines[0]]
+    header = [column_name(name) for name in lines[0]]
     if any(re.match(r"^[-+]?[0-9.]", name) for name in header):
         if names is None:
             raise RecordError(f"{path} has no header, and no column names were given")
-        header, rows = [re.sub(r"^v\((.*)\)$", r"\1", name.lower()) for name in names], lines
+        header, rows = [column_name(name) for name in names], lines
     else:
         rows = lines[1:]
-        if names is not None and header != [re.sub(r"^v\((.*)\)$", r"\1", name.lower()) for name in names]:
+        if names is not None and header != [column_name(name) for name in names]:
             raise RecordError(f"{path}: columns {' '.join(header)}, expected {' '.join(names)}")
     if len(rows) < 2:
         raise RecordError(f"{path} holds fewer than two samples")
