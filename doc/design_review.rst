@@ -89,7 +89,7 @@ the specification was eased for any of them.
      - The edge error is measured against the line through the converter's own end points,
        found in the same run.
      - row test_mode_edges
-     - met at tt: 0.645 LSB against the end-point line (testmode bench, signoff run, 2026-12-25).
+     - met at tt: 0.644 LSB against the end-point line (testmode bench, signoff run, 2026-12-25).
    * - S1
      - No bench resolves a small input straight after a large one. At a tap of 1.874 V bit 9
        leaves -624 mV on the comparator and bit 8 then +1 mV. If 10 mV of the old overdrive

@@ -58,7 +58,7 @@ ss_hot (2.7 V, 125 C), ss_cold (2.7 V, -40 C), ff_cold (3.6 V, -40 C) and ff_hot
 | DAC's own DNL from its bit capacitances, 30 fixed-seed samples (project row) | 0.5 LSB | 0.36 LSB, worst sample | tt only | 0.14 LSB | met |
 | Model DNL, five mismatch samples a corner (stretch) | 0.5 LSB | 0.68 LSB | 0.68 LSB, ff_hot | -0.18 LSB | missed, gates nothing |
 | Hold-step bend of the sampling switch (project stretch row) | 0.5 LSB | 0.43 LSB | 0.57 LSB, ff_cold | -0.07 LSB | missed at ff_cold, gates nothing |
-| Test-mode code edges against the end-point line (stretch) | 1 LSB | 0.645 LSB | typical only | 0.355 LSB | met |
+| Test-mode code edges against the end-point line (stretch) | 1 LSB | 0.644 LSB | typical only | 0.356 LSB | met |
 | Driver layout: DRC, LVS and extraction | no error, a match | | layout only | | met: 0 errors, 50 devices and 7 ports, 1495 fF of wiring |
 | LU.b tie distance and wide-metal spacing on the driver (project measurement) | 20 um, 0 | 11.8 um, 0 | layout only | 8.2 um | met in the project tests; open in signoff, which refuses the bench |
 
@@ -73,8 +73,8 @@ is -16.3 LSB and the gain error +3.1% at tt; the datasheet gives their spread, t
 figure of merit and the way to correct codes. `make crossings` ran the blocks at twelve more
 crossings of process, supply, temperature and passives, and the whole converter at two, and
 every row was met ([doc/crossings.md](doc/crossings.md)). The items that are still open, with
-their reasons, are listed in signoff/pending, which CI prints. CI took 26 minutes and
-125 CPU-minutes on 8 cores ([doc/simulation_cost.md](doc/simulation_cost.md)).
+their reasons, are listed in signoff/pending, which CI prints. CI took 24 minutes and
+116 CPU-minutes on 8 cores ([doc/simulation_cost.md](doc/simulation_cost.md)).
 
 ## Design
 

@@ -138,7 +138,7 @@ Values of the clean-clone CI run of 2026-12-25 (signoff run on signoff/adc.toml 
 | Reset test in Icarus, unknown outputs (logic_reset) | at most 0 | 0 |  |  |  |  | Icarus, RTL and synthesised netlist |
 | Worst setup and hold slack, slow and fast corners, 5% derate (logic_slack) | at least 0 ns | 0.0994 |  |  |  |  | OpenROAD, routed layout |
 | Routing violations of the logic (logic_route) | at most 0 | 0 |  |  |  |  | OpenROAD, routed layout |
-| Test mode: four forced codes flip within 1 LSB of their ideal edges (test_mode_edges) | at most 1 LSB (stretch) | 0.645 |  |  |  |  | transistors, driver extracted |
+| Test mode: four forced codes flip within 1 LSB of their ideal edges (test_mode_edges) | at most 1 LSB (stretch) | 0.644 |  |  |  |  | transistors, driver extracted |
 | Model DNL over mismatch (model_dnl) | at most 0.5 LSB (stretch) | 0.5501 to 0.6775 (5 samples) | 0.6134 to 0.6717 (5 samples) | 0.5489 to 0.6768 (5 samples) | 0.5469 to 0.6765 (5 samples) | 0.6026 to 0.6784 (5 samples) | model, blocks characterised with the driver extracted |
 | Comparator resolves 1.2 mV 12 ns after deciding 0.6 V of the other sign (comparator_recovery) | at most 30 ns | 1.88 | 2.946 | 2.404 | 1.3 | 2.068 | schematic |
 | Taps in the middle of codes 256 and 768, where bit 8 follows a large bit-9 overdrive, within 2 LSB of the line through the end codes (conversion_beside_256_768) | at most 2 LSB | 0.389 | 0.389 | 0.389 | 0.389 | 0.617 | transistors, driver extracted |
@@ -165,7 +165,7 @@ these at each corner and sample through the same netlists as the transistor benc
 a CPU-minute, and runs a coherent sine of 409 cycles in 4096 samples and a slow ramp in Icarus.
 Its noise comes from its own generator, seeded from the mismatch sample.
 
-| Parameter at tt, 5 samples | Value |
+| Parameter at tt, 5 samples (model bench, same CI run) | Value |
 |---|---|
 | Top-plate parasitic | 189.7 to 190.2 fF |
 | Comparator offset | -6.1 to +14.4 mV |
@@ -173,13 +173,15 @@ Its noise comes from its own generator, seeded from the mismatch sample.
 | Comparator noise (.noise estimate) | 314 to 319 uV rms |
 | Driver noise on the top plate (.noise estimate) | 526 to 533 uV rms |
 
-The agree bench converts the eight taps on transistors and in the model at each corner, with
+In the same CI run, the agree bench converts the eight taps on transistors (driver extracted)
+and in the model at each corner, with
 the model's noise left out because a transient run of the transistors has none. They differ by
 at most 1 LSB, and only at taps that lie within 0.4 LSB of a code edge.
 
 ## Controller
 
-The controller's self-checking testbench runs around the model with ideal parameters, once with
+In the same CI run, the controller's self-checking testbench runs around the model with ideal
+parameters, once with
 the RTL and once with the synthesised netlist, and checks every conversion's sequence and code,
 test mode, and reset and power-down in mid-conversion: 0 failures. The reset test with unknown
 inputs leaves 0 unknown outputs. The kit's OpenROAD flow routes the controller with no routing
@@ -190,7 +192,7 @@ slow corner.
 
 ## Driver
 
-The driver alone, on its extracted layout with the DAC as its load:
+The driver alone, on its extracted layout with the DAC as its load, in the same CI run:
 
 | Figure | tt | Range over the corners | Limit |
 |---|---|---|---|

@@ -2,11 +2,11 @@
 
 CI runs the project's tests, then `signoff run` on signoff/adc.toml and signoff/driver.toml
 with eight jobs. On a clean clone on 2026-12-25 on this 8-core machine, the whole of
-`bash .ci/run` took 25 min 39 s of wall time and 124 min 31 s of CPU time (user and system,
+`bash .ci/run` took 23 min 42 s of wall time and 116 min 5 s of CPU time (user and system,
 from `/usr/bin/time`), against the limits of 30 minutes and 150 CPU-minutes. A machine with two
-cores would need about 62 minutes of its 120. The wall time is set by the supply bench, whose
+cores would need about 58 minutes of its 120. The wall time is set by the supply bench, whose
 controller deck stopped at a clock edge with trap in that run and was run once more with gear and
-KLU. A clean-clone run of the commit before, where trap ran through, took 20 min 57 s and
+KLU. An earlier clean-clone run of the same day, where trap ran through, took 20 min 57 s and
 130 CPU-minutes.
 
 The figures below are the wall time of each run in that CI run, from the creation of its run
@@ -15,21 +15,21 @@ run's wall time is close to its CPU time.
 
 | Bench | Runs | Each | All |
 |---|---|---|---|
-| convert, five corners and two mismatch samples at tt | 7 | 4.1 to 4.9 min | 31.3 min |
-| agree, five corners, each with its own transistor run and characterisation | 5 | 4.1 to 4.6 min | 21.5 min |
-| supply, both decks and the controller deck's second run | 1 | 21.2 min | 21.2 min |
-| model, five corners with five mismatch samples each | 25 | 0.68 to 0.79 min | 18.5 min |
-| range, tt and ss_cold | 2 | 3.6 to 3.7 min | 7.3 min |
-| startup | 5 | 0.6 to 1.2 min | 4.3 min |
-| testmode | 1 | 4.2 min | 4.2 min |
-| comparator, two supplies | 10 | 0.3 min | 3.3 min |
-| holdstep | 5 | 0.4 to 0.5 min | 2.2 min |
+| convert, five corners and two mismatch samples at tt | 7 | 3.9 to 4.3 min | 28.7 min |
+| agree, five corners, each with its own transistor run and characterisation | 5 | 3.9 to 4.3 min | 20.4 min |
+| supply, both decks and the controller deck's second run | 1 | 19.9 min | 19.9 min |
+| model, five corners with five mismatch samples each | 25 | 0.66 to 0.79 min | 18.0 min |
+| range, tt and ss_cold | 2 | 3.5 to 3.6 min | 7.0 min |
+| startup | 5 | 0.6 to 1.0 min | 3.9 min |
+| testmode | 1 | 3.8 min | 3.8 min |
+| comparator, two supplies | 10 | 0.3 min | 2.9 min |
+| holdstep | 5 | 0.4 to 0.5 min | 2.1 min |
 | flow, OpenROAD on two threads | 1 | 1.5 min | 1.5 min |
-| settle, gain and loop, both configurations | 20 | 0.2 min at most | 1.3 min |
+| settle, gain and loop, both configurations | 20 | 0.2 min at most | 1.2 min |
 | dac, 30 mismatch samples | 30 | under 1 s | 0.3 min |
 | logic | 1 | 3 s | 0.1 min |
 
-The planted faults took 131 s on signoff/adc.toml: the startup bench at every corner for the
+The planted faults took 103 s on signoff/adc.toml: the startup bench at every corner for the
 bias fault, the logic bench for the controller fault, and `make model-check` (the model once at
 tt, about 30 s) for the DAC fault. The build, the layout and its extraction, the project's
 tests and the driver's configuration make up the rest.
