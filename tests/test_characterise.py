@@ -14,7 +14,7 @@ import numpy as np
 
 HERE = Path(__file__).parent
 BENCH = HERE.parent / "bench"
-sys.path[:0] = [str(BENCH)]
+sys.path[:0] = [str(HERE.parent / "model"), str(BENCH)]
 import characterise  # noqa: E402
 import records  # noqa: E402
 

@@ -11,7 +11,7 @@ import numpy as np
 
 HERE = Path(__file__).parent
 ROOT = HERE.parent
-sys.path[:0] = [str(HERE), str(ROOT / "bench")]
+sys.path[:0] = [str(HERE), str(ROOT / "model"), str(ROOT / "bench")]
 import model_sim  # noqa: E402
 import spectrum  # noqa: E402
 from model_sim import ModelError  # noqa: E402

@@ -11,7 +11,7 @@ from typing import NamedTuple
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
 import records  # noqa: E402
 import spectrum  # noqa: E402
 from records import RecordError  # noqa: E402

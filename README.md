@@ -127,10 +127,10 @@ a `signoff run`; the plots need matplotlib, which CI does not install.
 | xschem/ | leaf schematics, with the generator of the DAC array beside its output |
 | spice/ | the analog top level and the d_cosim wrapper of the controller, hand-written |
 | rtl/ | the controller |
-| model/ | the real-number SystemVerilog model of the converter, its run bench and its ideal parameters |
+| model/ | the real-number SystemVerilog model of the converter, its run bench, its ideal parameters, the characterisation that extracts its parameters from block simulations, and its runner |
 | flow/ | synthesis script, netlist converter and OpenROAD flow of the controller |
 | layout/ | the driver's Magic script, the merge of its extracted fingers, the kit-rule measurement and the layout picture |
-| bench/ | ngspice decks, their measurement scripts, the model's characterisation and runner, the logic testbenches, the tap divider and the crossings' configuration |
+| bench/ | ngspice decks, their measurement scripts, the command benches, the logic testbenches, the tap divider and the crossings' configuration |
 | signoff/ | the sign-off configurations, the copies of the locked limits and the pending list |
 | tests/ | tests of the measurement scripts, test cases and planted faults |
 | doc/ | datasheet, design review, design failures, crossings, simulation cost and the plots |
