@@ -48,7 +48,7 @@ module sar_ctrl (
     end
 
     assign reset_n = reset_sync[1];
-    assign deciding = ~sample;
+    assign deciding = busy & ~sample;
 
     // Map the forced code to the DAC. Code 0 would need D = 1024, so it takes 1023.
     assign forced_code = (test_code == 10'd0) ? 10'd1023 : 10'(11'd1024 - {1'b0, test_code});
@@ -59,7 +59,7 @@ module sar_ctrl (
             busy <= 1'b0;
             cycle <= 4'd0;
             forced <= 1'b0;
-            sample <= 1'b1;
+            sample <= 1'b0;
             dac <= MID_CODE;
             code <= 10'd0;
             done <= 1'b0;
@@ -67,14 +67,17 @@ module sar_ctrl (
         end else begin
             done <= 1'b0;
 
+            // Close the switch only for the sampling cycles. A bootstrapped gate
+            // cannot be held high for long, so the switch stays open when idle.
             if (!busy) begin
                 if (start) begin
                     busy <= 1'b1;
                     cycle <= 4'd0;
                     forced <= test_mode;
+                    sample <= 1'b1;
                 end
             end else if (cycle == LAST_CYCLE) begin
-                sample <= 1'b1;
+                sample <= start;
                 dac <= MID_CODE;
                 done <= 1'b1;
                 if (forced) begin

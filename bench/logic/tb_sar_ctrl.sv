@@ -116,6 +116,7 @@ module tb_sar_ctrl;
     int        conversions = 0;
     int        edge_conversions = 0;
     int        sample_falls = 0;
+    int        sample_rises = 0;
     int        done_pulses = 0;
     bit        aborting = 1'b0;
     realtime   t_sample_fall = -1.0e9;
@@ -125,8 +126,13 @@ module tb_sar_ctrl;
     realtime   t_last_done = -1.0e9;
     bit        back_to_back = 1'b0;
 
+    // Take a fall as an opening only after a rise, because the power-up reset takes sample
+    // from unknown to low
     always @(negedge sample) begin
-        if (sample === 1'b0) begin
+        if (sample === 1'b0 && t_sample_rise > t_sample_fall) begin
+            if (!aborting)
+                check($realtime - t_sample_rise == 6.0 * PERIOD,
+                      $sformatf("switch closed for %0.3f ns, not six cycles", $realtime - t_sample_rise));
             t_sample_fall = $realtime;
             sample_falls++;
             check($realtime - t_dac_change >= 20.0,
@@ -141,13 +147,21 @@ module tb_sar_ctrl;
         end
     end
 
-    always @(posedge sample)
+    // Close the switch only on a rising clock edge that takes start, for exactly six cycles
+    always @(posedge sample) begin
         t_sample_rise = $realtime;
+        check(phase_of($realtime) >= PERIOD / 2.0 && phase_of($realtime) < PERIOD / 2.0 + EDGE_WINDOW,
+              "sample rose away from a rising clock edge");
+        check(start === 1'b1, "sample rose without start");
+        sample_rises++;
+    end
 
     always @(dac) begin
         t_dac_change = $realtime;
         check($realtime - t_sample_fall >= 20.0,
               $sformatf("DAC moved %0.3f ns after sample fell", $realtime - t_sample_fall));
+        if ($realtime > 10.0 && !aborting)
+            check(record_open || sample === 1'b1, $sformatf("DAC moved to %0d with the switch open and idle", dac));
     end
 
     // Sampling code and strobe placement. Look 2 ns after each clock edge, because
@@ -185,7 +199,10 @@ module tb_sar_ctrl;
         done_pulses++;
         #0.5;
         check(record_open, "done without a conversion");
-        check(t_sample_rise == t_done_rise, "done and sample rise on different edges");
+        if (start === 1'b1)
+            check(t_sample_rise == t_done_rise, "done and sample rise on different edges with start held");
+        else
+            check(sample === 1'b0, "switch closed after the last conversion");
         check(t_done_rise - t_sample_fall == 10.0 * PERIOD, "switch not open for exactly 10 cycles");
         if (back_to_back && t_last_done > 0.0)
             check(t_done_rise - t_last_done == 16.0 * PERIOD, "back-to-back conversions not 1 us apart");
@@ -267,7 +284,7 @@ module tb_sar_ctrl;
     endtask
 
     task automatic check_cleared(input string state);
-        check(sample === 1'b1, {state, ": sample not high"});
+        check(sample === 1'b0, {state, ": switch not open"});
         check(dac === 10'(MID_CODE), {state, ": DAC not at the sampling code"});
         check(strobe === 1'b0, {state, ": strobe not low"});
         check(done === 1'b0, {state, ": done not low"});
@@ -278,13 +295,14 @@ module tb_sar_ctrl;
 
     task automatic check_quiet(input int cycles, input string state);
         int falls_before = sample_falls;
+        int rises_before = sample_rises;
         int dones_before = done_pulses;
         repeat (cycles) begin
             at_falling_edge();
-            check(sample === 1'b1 && dac === 10'(MID_CODE) && strobe === 1'b0,
-                  {state, ": not parked at the sampling code"});
+            check(sample === 1'b0 && dac === 10'(MID_CODE) && strobe === 1'b0,
+                  {state, ": not parked open at the sampling code"});
         end
-        check(sample_falls == falls_before, {state, ": a conversion ran"});
+        check(sample_falls == falls_before && sample_rises == rises_before, {state, ": a conversion ran"});
         check(done_pulses == dones_before, {state, ": done pulsed"});
     endtask
 
