@@ -41,7 +41,7 @@ xana avdd dvdd 0 vref tap sample strobe dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 
 * Solve as the convert deck does, with KLU, reltol 1e-3 and steps of at most 2 ns
 .options method=gear reltol=1e-3 klu
 .save v(source) v(sample) v(done) v(xana.top) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-.tran 0.5n 2.5u 0 2n
+.tran 0.5n 2.6u 0 2n
 
 .control
 set num_threads=1
