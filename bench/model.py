@@ -6,6 +6,8 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path[:0] = [str(Path(__file__).resolve().parent), str(Path(__file__).resolve().parent.parent / "model")]
 import characterise  # noqa: E402
 import model_sim  # noqa: E402
@@ -38,10 +40,17 @@ def parameters(folder):
     characterise.write_params(found, path)
     print(f"model: wrote {path}", flush=True)
     for line in characterise.report(found):
-        if not line.startswith(("hold_", "cap_")) or line.startswith("cap_parasitic"):
+        if not line.startswith(("hold_", "cap_", "parasitic_")) or line.startswith("cap_parasitic"):
             print(line)
+    print(f"parasitic_swing_ff = {parasitic_swing(found) * 1e15:.3f}")
     print(f"input_noise_uv = {input_noise(found) * 1e6:.2f}")
     return path
+
+
+def parasitic_swing(params):
+    """How far the top plate's parasitic moves over the levels that a conversion visits."""
+    loads = [params[f"parasitic_cap_{level}"] for level in range(characterise.LEVELS)]
+    return max(loads) - min(loads)
 
 
 def input_noise(params):
@@ -56,19 +65,33 @@ def main():
     seed = noise_seed()
     params = parameters(folder)
 
-    # Run the sine and the ramp
+    # Run the sine and the noisy ramp
     work = folder / "model"
     vvp = model_sim.compile_model(work)
     sine = model_sim.run_model("sine", params, seed, work, vvp=vvp)
     ramp = model_sim.run_model("ramp", params, seed, work, vvp=vvp)
+
+    # Search every code-transition level of the noiseless model, and keep them for the plots
+    levels = model_sim.transition_levels(params, work / "levels", vvp=vvp)
+    codes, dnl = spectrum.dnl_from_levels(levels.edges, levels.levels)
+    (work / "transition_levels.txt").write_text("".join(f"{edge} {level:.9e}\n" for edge, level in zip(levels.edges, levels.levels)))
+    worst = int(np.argmax(np.abs(dnl)))
 
     sndr = spectrum.sndr_db(sine.codes)
     print("model: the comparator and driver noise are estimates from .noise, because ngspice has "
           "no periodic noise analysis, and sndr_db and enob include them")
     print(f"sndr_db = {sndr:.3f}")
     print(f"enob = {spectrum.enob(sndr):.3f}")
-    print(f"dnl_lsb = {spectrum.dnl_lsb(ramp.codes):.4f}")
-    print(f"model_cpu_s = {sine.cpu_seconds + ramp.cpu_seconds:.2f}")
+    print(f"model: dnl_lsb is the largest DNL of codes {codes[0]} to {codes[-1]} from the code-transition levels "
+          f"(IEEE Std 1241) of the noiseless model, each found to within {model_sim.EDGE_RESOLUTION / model_sim.LSB / 2:.4f} LSB "
+          f"by a search per code ({levels.conversions} conversions), so each DNL is within "
+          f"{model_sim.EDGE_RESOLUTION / model_sim.LSB:.4f} LSB; the worst is code {codes[worst]} at {dnl[worst]:+.4f} LSB")
+    print(f"dnl_lsb = {abs(dnl[worst]):.4f}")
+    print(f"model: dnl_histogram_lsb reads a ramp of {model_sim.HITS_PER_CODE} conversions a code with noise on, "
+          "so it holds the histogram's counting noise as well as the DNL")
+    print(f"dnl_histogram_lsb = {spectrum.dnl_lsb(ramp.codes):.4f}")
+    print(f"levels_cpu_s = {levels.cpu_seconds:.2f}")
+    print(f"model_cpu_s = {sine.cpu_seconds + ramp.cpu_seconds + levels.cpu_seconds:.2f}")
 
 
 if __name__ == "__main__":

@@ -39,5 +39,15 @@ set wr_singlescale
 set wr_vecnames
 ac lin 1 1meg 1meg
 wrdata model_caps.txt i(vtop) i(vb9) i(vb8) i(vb7) i(vb6) i(vb5) i(vb4) i(vb3) i(vb2) i(vb1) i(vb0) i(vbd)
+
+* Repeat at nine levels of the plate over the range that a conversion visits. The comparator's
+* input and the switch's junctions make the plate's load move by about 18 fF over the range,
+* which put a model with the load at vcm alone up to 1 mV off the converter's plate.
+foreach index 0 1 2 3 4 5 6 7 8
+  let level = 0.1 + 0.2875 * $index
+  alter vtop dc = $&level
+  ac lin 1 1meg 1meg
+  wrdata model_caps_{$index}.txt i(vtop) i(vb9) i(vb8) i(vb7) i(vb6) i(vb5) i(vb4) i(vb3) i(vb2) i(vb1) i(vb0) i(vbd)
+end
 .endc
 .end

@@ -103,6 +103,65 @@ def dnl_lsb(codes):
     return float(np.max(np.abs(dnl_per_code(codes)[1])))
 
 
+def transition_levels(convert, low, high, step, resolution):
+    """Code-transition levels of a deterministic, monotonic converter between low and high.
+
+    convert takes an array of inputs and returns their codes. Level k is the input at which the
+    code changes from below k to k or above (IEEE Std 1241). A ramp of the given step brackets
+    every transition inside the span, and all brackets are then halved together until each is
+    at most resolution wide. Returns the codes k and their levels, the middles of the brackets.
+    """
+    if not (high > low and 0 < resolution < step < high - low):
+        raise RecordError(f"a search from {low} to {high} in steps of {step} to {resolution} is not possible")
+    taps = np.linspace(low, high, int(math.ceil((high - low) / step)) + 1)
+    codes = checked_codes(np.asarray(convert(taps)), len(taps))
+    if np.any(np.diff(codes) < 0):
+        place = np.flatnonzero(np.diff(codes) < 0)[0]
+        raise RecordError(f"the code falls from {codes[place]} to {codes[place + 1]} at {taps[place + 1]:.6f}, so it is not monotonic")
+    edges = np.arange(codes[0] + 1, codes[-1] + 1)
+    if len(edges) < 3:
+        raise RecordError(f"the ramp holds codes {codes[0]} to {codes[-1]} only, too few for a DNL")
+
+    # Bracket each transition between the last input below it and the first at or above it
+    above_index = np.searchsorted(codes, edges, side="left")
+    below, above = taps[above_index - 1], taps[above_index]
+    below_code, above_code = codes[above_index - 1], codes[above_index]
+
+    # Halve every bracket until the widest fits the resolution, allowing for rounding so that
+    # a step of exactly 2^n resolutions takes n halvings
+    while np.max(above - below) > resolution * (1 + 1e-9):
+        middle = 0.5 * (below + above)
+        found = checked_codes(np.asarray(convert(middle)), len(middle))
+        if np.any((found < below_code) | (found > above_code)):
+            place = np.flatnonzero((found < below_code) | (found > above_code))[0]
+            raise RecordError(f"input {middle[place]:.6f} gives code {found[place]}, outside its bracket's codes "
+                              f"{below_code[place]} and {above_code[place]}, so the converter is not monotonic")
+        up = found >= edges
+        above, above_code = np.where(up, middle, above), np.where(up, found, above_code)
+        below, below_code = np.where(up, below, middle), np.where(up, below_code, found)
+    return edges, 0.5 * (below + above)
+
+
+def dnl_from_levels(edges, levels):
+    """Codes between the first and last transition level, and the DNL of each in LSB.
+
+    The DNL of code k is its width T[k+1] - T[k] over the mean width of those codes, minus 1.
+    A missing code has width 0 and DNL -1.
+    """
+    edges, levels = np.asarray(edges), np.asarray(levels, dtype=float)
+    if edges.ndim != 1 or edges.shape != levels.shape or len(edges) < 3:
+        raise RecordError("the DNL needs three transition levels or more, one for each code")
+    if np.any(np.diff(edges) != 1):
+        raise RecordError("the transition levels must be of consecutive codes")
+    if not np.all(np.isfinite(levels)) or np.any(np.diff(levels) < 0):
+        raise RecordError("the transition levels must be numbers that never fall")
+    widths = np.diff(levels)
+    mean = (levels[-1] - levels[0]) / len(widths)
+    if mean <= 0:
+        raise RecordError("every transition level is the same")
+    return edges[:-1], widths / mean - 1
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("mode", choices=["sine", "ramp"])

@@ -4,7 +4,7 @@
 
 package adc_params;
 
-    localparam int COUNT = 37;
+    localparam int COUNT = 55;
     localparam real BOLTZMANN = 1.380649e-23;
 
     real temperature;
@@ -15,6 +15,8 @@ package adc_params;
     real cap [0:9];
     real cap_dummy;
     real cap_parasitic;
+    real parasitic_top [0:8];
+    real parasitic_cap [0:8];
     real cap_sum = 1.0;
     real offset;
     real memory;
@@ -40,6 +42,8 @@ package adc_params;
         for (int i = 0; i < 10; i++) names[index++] = $sformatf("cap_%0d", i);
         names[index++] = "cap_dummy";
         names[index++] = "cap_parasitic";
+        for (int k = 0; k < 9; k++) names[index++] = $sformatf("parasitic_top_%0d", k);
+        for (int k = 0; k < 9; k++) names[index++] = $sformatf("parasitic_cap_%0d", k);
         names[index++] = "offset";
         names[index++] = "memory";
         names[index++] = "comparator_noise";
@@ -101,6 +105,10 @@ package adc_params;
         for (int i = 0; i < 10; i++) cap[i] = value_of($sformatf("cap_%0d", i));
         cap_dummy = value_of("cap_dummy");
         cap_parasitic = value_of("cap_parasitic");
+        for (int k = 0; k < 9; k++) begin
+            parasitic_top[k] = value_of($sformatf("parasitic_top_%0d", k));
+            parasitic_cap[k] = value_of($sformatf("parasitic_cap_%0d", k));
+        end
         offset = value_of("offset");
         memory = value_of("memory");
         comparator_noise = value_of("comparator_noise");
@@ -114,6 +122,11 @@ package adc_params;
         for (int i = 0; i < 10; i++)
             if (cap[i] <= 0.0) $fatal(1, "adc_params: cap_%0d %g F is not positive", i, cap[i]);
         if (cap_dummy < 0.0 || cap_parasitic < 0.0) $fatal(1, "adc_params: cap_dummy or cap_parasitic is negative");
+        for (int k = 1; k < 9; k++)
+            if (parasitic_top[k] <= parasitic_top[k - 1])
+                $fatal(1, "adc_params: parasitic_top_%0d does not rise above parasitic_top_%0d", k, k - 1);
+        for (int k = 0; k < 9; k++)
+            if (parasitic_cap[k] < 0.0) $fatal(1, "adc_params: parasitic_cap_%0d %g F is negative", k, parasitic_cap[k]);
         if (comparator_noise < 0.0 || driver_noise < 0.0) $fatal(1, "adc_params: a noise rms is negative");
 
         cap_sum = cap_dummy + cap_parasitic;

@@ -26,12 +26,19 @@ HOLD_DELAY = 10e-9
 SETTLE_SPAN = 4e-9
 SETTLE_BAND = 50e-6
 
-# Threshold searches of the comparator deck: the first bracket, the second one's around the
-# first threshold, the resolution and the overdrive
-SPAN = 0.04
-SECOND_SPAN = 2.5e-3
+# Threshold searches behind the switch: one trial every three cycles, 12 trials after a 1
+# over +-40 mV, then 7 after a 0 over +-1.25 mV around the first threshold, to 20 uV. The
+# plate is read this long before each strobe, and the step between the two decisions of a
+# trial must be one LSB of the right sign within STEP_TOLERANCE.
+TRIAL_PERIOD = 187.5e-9
+SEARCHES = ((1, 12, 0.04), (-1, 7, 1.25e-3))
 RESOLUTION = 20e-6
-OVERDRIVE = 0.6
+READ_BEFORE = 1e-9
+STEP = 2.37e-3
+STEP_TOLERANCE = 0.3
+
+# Levels of the top plate at which its load is taken
+PLATE_LEVELS = [0.1 + 0.2875 * level for level in range(LEVELS)]
 
 # Lone rppd resistor of the comparator deck
 CHECK_CURRENT = 1e-6
@@ -41,9 +48,12 @@ NAMES = (["temperature", "vref", "vcm"]
          + [f"hold_tap_{level}" for level in range(LEVELS)]
          + [f"hold_top_{level}" for level in range(LEVELS)]
          + [f"cap_{bit}" for bit in range(BITS)]
-         + ["cap_dummy", "cap_parasitic", "offset", "memory", "comparator_noise", "driver_noise"])
+         + ["cap_dummy", "cap_parasitic"]
+         + [f"parasitic_top_{level}" for level in range(LEVELS)]
+         + [f"parasitic_cap_{level}" for level in range(LEVELS)]
+         + ["offset", "memory", "comparator_noise", "driver_noise"])
 
-DECKS = ("model_hold", "model_caps", "model_comparator", "model_driver_noise")
+DECKS = ("model_hold", "model_caps", "model_threshold", "model_comparator", "model_driver_noise")
 
 
 def hold_instants(record, count=LEVELS):
@@ -80,12 +90,12 @@ def held(record, name, instants):
 
 
 def trial_steps(log):
-    """Trials that the comparator deck echoed, as (overdrive, trial, decision volts), in order."""
+    """Trials that the threshold deck echoed, as (side, target, decision volts), in order."""
     steps = []
     for line in log.splitlines():
-        if not line.startswith("trial"):
-            continue
         fields = line.split()
+        if fields[:1] != ["trial"]:
+            continue
         try:
             if len(fields) != 4:
                 raise ValueError
@@ -95,8 +105,8 @@ def trial_steps(log):
     return steps
 
 
-def bisection_threshold(steps, dvdd, centre=0.0, span=SPAN):
-    """Threshold of one bisection from its trials and the decision volts read after each.
+def bisection_threshold(steps, dvdd, centre, span):
+    """Target at which one bisection of the deck ends, from its trials and the decision volts read after each.
 
     The trials are replayed, so a record whose trials do not follow its own decisions fails.
     """
@@ -120,13 +130,85 @@ def bisection_threshold(steps, dvdd, centre=0.0, span=SPAN):
     return 0.5 * (low + high)
 
 
-def comparator_thresholds(steps, dvdd):
-    """Thresholds after a decision of 1 and after a decision of 0, the second searched around the first."""
-    unknown = [side for side, _, _ in steps if not any(math.isclose(side, sign * OVERDRIVE) for sign in (1, -1))]
-    if unknown:
-        raise records.RecordError(f"a trial follows an overdrive of {unknown[0]} V, not +-{OVERDRIVE} V")
-    after_one = bisection_threshold([(trial, volts) for side, trial, volts in steps if side > 0], dvdd)
-    after_zero = bisection_threshold([(trial, volts) for side, trial, volts in steps if side < 0], dvdd, after_one, SECOND_SPAN)
+def replay_searches(steps, dvdd):
+    """Check that the deck ran both searches in order and followed its own decisions.
+
+    Returns the number of trials of each search.
+    """
+    counts = [count for _, count, _ in SEARCHES]
+    if len(steps) != sum(counts):
+        raise records.RecordError(f"the deck echoed {len(steps)} trials, not {sum(counts)}")
+    centre, start = 0.0, 0
+    for side, count, span in SEARCHES:
+        trials = steps[start:start + count]
+        if any(not math.isclose(found, side) for found, _, _ in trials):
+            raise records.RecordError(f"trials {start + 1} to {start + count} do not all follow a decision of {max(side, 0)}")
+        centre = bisection_threshold([(trial, volts) for _, trial, volts in trials], dvdd, centre, span)
+        start += count
+    return counts
+
+
+def trial_levels(record, count):
+    """Plate against vcm before both strobes of every trial, and the two decisions, in volts and 0 or 1."""
+    time, strobe = records.column(record, "time"), records.column(record, "strobe")
+    difference = records.column(record, "top") - records.column(record, "vcm")
+    decision = records.column(record, "cmp")
+    if strobe.max() - strobe.min() < 1.0:
+        raise records.RecordError(f"the strobe swings only {strobe.max() - strobe.min():.3f} V")
+    middle = 0.5 * (strobe.max() + strobe.min())
+    rises, falls = records.crossings(time, strobe, middle, rising=True), records.crossings(time, strobe, middle, rising=False)
+    half = 0.5 * (decision.max() + decision.min())
+    if decision.max() - decision.min() < 0.5:
+        raise records.RecordError("the decision never changes")
+    trials = []
+    for index in range(count):
+        inside = rises[(rises >= index * TRIAL_PERIOD) & (rises < (index + 1) * TRIAL_PERIOD)]
+        if len(inside) != 2:
+            raise records.RecordError(f"trial {index + 1} has {len(inside)} strobes, not 2")
+        ends = [falls[falls > rise] for rise in inside]
+        if any(not len(end) for end in ends):
+            raise records.RecordError(f"a strobe of trial {index + 1} never falls")
+        levels = [records.value_at(time, difference, rise - READ_BEFORE) for rise in inside]
+        decided = [int(records.value_at(time, decision, end[0] - READ_BEFORE) > half) for end in ends]
+        trials.append((levels[0], decided[0], levels[1], decided[1]))
+    return trials
+
+
+def circuit_threshold(trials, side):
+    """Threshold of the trials' second decision between its highest 0 and lowest 1.
+
+    Every trial's first decision must be one LSB away in the direction that side names, and
+    the two trials that bound the threshold must follow a first decision of that side.
+    """
+    for first, _, second, _ in trials:
+        step = first - second
+        if not abs(step - side * STEP) <= STEP_TOLERANCE * STEP:
+            raise records.RecordError(f"the plate moves {-step * 1e3:+.3f} mV between the decisions, not {-side * STEP * 1e3:+.2f} mV")
+    zeros = [trial for trial in trials if not trial[3]]
+    ones = [trial for trial in trials if trial[3]]
+    if not zeros or not ones:
+        raise records.RecordError("the second decision never changes, so the threshold is not bracketed")
+    below, above = max(zeros, key=lambda trial: trial[2]), min(ones, key=lambda trial: trial[2])
+    if below[2] >= above[2]:
+        raise records.RecordError(f"a 0 at {below[2] * 1e6:.1f} uV lies above a 1 at {above[2] * 1e6:.1f} uV")
+    if above[2] - below[2] > 3 * RESOLUTION:
+        raise records.RecordError(f"the threshold is bracketed only to {(above[2] - below[2]) * 1e6:.1f} uV")
+    wanted = int(side > 0)
+    if below[1] != wanted or above[1] != wanted:
+        raise records.RecordError(f"a trial next to the threshold followed a decision of {1 - wanted}, not {wanted}")
+    return 0.5 * (below[2] + above[2])
+
+
+def circuit_thresholds(record, steps, dvdd):
+    """Thresholds after a 1 and after a 0 from the threshold deck's record and echoed trials."""
+    counts = replay_searches(steps, dvdd)
+    trials = trial_levels(record, sum(counts))
+    echoed = [int(volts > dvdd / 2) for _, _, volts in steps]
+    if echoed != [trial[3] for trial in trials]:
+        first = next(index for index, (said, trial) in enumerate(zip(echoed, trials)) if said != trial[3])
+        raise records.RecordError(f"trial {first + 1}: the deck read a decision of {echoed[first]}, the record {trials[first][3]}")
+    after_one = circuit_threshold(trials[:counts[0]], 1)
+    after_zero = circuit_threshold(trials[counts[0]:], -1)
     return after_one, after_zero
 
 
@@ -185,6 +267,17 @@ def check_resistor_noise(density, resistance, temperature):
                                   f"not within {CHECK_TOLERANCE:.0%} of 4kTR = {expected:.4g} V^2/Hz")
 
 
+def plate_loads(found_by_level):
+    """Parasitic of the top plate at each of its levels, from the capacitances found at each, in level order."""
+    if len(found_by_level) != LEVELS:
+        raise records.RecordError(f"the plate's load was taken at {len(found_by_level)} levels, not {LEVELS}")
+    loads = {}
+    for level, (plate, found) in enumerate(zip(PLATE_LEVELS, found_by_level)):
+        loads[f"parasitic_top_{level}"] = plate
+        loads[f"parasitic_cap_{level}"] = found["cap_parasitic"]
+    return loads
+
+
 def capacitances(currents, frequency):
     """Bit, dummy and top-plate parasitic capacitances from an AC record at 1 V."""
     omega = 2 * math.pi * frequency
@@ -241,19 +334,21 @@ def characterise(folder, header, netlist, cpu_seconds=None):
         params[f"hold_tap_{level}"] = tap
         params[f"hold_top_{level}"] = top
 
-    # Read the array's capacitances
+    # Read the array's capacitances at vcm and the plate's load at nine levels
     run("model_caps", header, netlist, folder, cpu_seconds)
     params.update(capacitances(*records.read_ac(folder / "model_caps.txt")))
+    params.update(plate_loads([capacitances(*records.read_ac(folder / f"model_caps_{level}.txt")) for level in range(LEVELS)]))
 
-    # Search the comparator's thresholds and take its noise
+    # Search the comparator's thresholds behind the switch
+    log = run("model_threshold", header, netlist, folder, cpu_seconds)
+    record = records.read(folder / "model_threshold.txt", ["time", "top", "vcm", "cmp", "strobe"])
+    params["offset"], params["memory"] = offset_and_memory(*circuit_thresholds(record, trial_steps(log), dvdd))
+
+    # Take the comparator's noise
     log = run("model_comparator", header, netlist, folder, cpu_seconds)
-    found = decks.figures(log)
-    resistance = decks.figure(found, "check_volts") / CHECK_CURRENT
+    resistance = decks.figure(decks.figures(log), "check_volts") / CHECK_CURRENT
     check = records.read(folder / "model_rppd_noise.txt", ["frequency", "onoise_spectrum"])
     check_resistor_noise(float(records.column(check, "onoise_spectrum")[0]), resistance, temperature)
-    after_one, after_zero = comparator_thresholds(trial_steps(log), dvdd)
-    shift = decks.figure(found, "base_volts") - decks.figure(found, "vcm_level")
-    params["offset"], params["memory"] = offset_and_memory(after_one + shift, after_zero + shift)
     params["comparator_noise"] = comparator_noise(
         records.read(folder / "model_comparator_noise.txt", ["frequency", "onoise_spectrum", "inoise_spectrum"]))
 
@@ -269,6 +364,8 @@ def report(params):
     lines += [f"hold_tap_{level} = {params[f'hold_tap_{level}']:.5f}" for level in range(LEVELS)]
     lines += [f"hold_top_{level} = {params[f'hold_top_{level}']:.6f}" for level in range(LEVELS)]
     lines += [f"{name}_ff = {params[name] * 1e15:.4f}" for name in [f"cap_{bit}" for bit in range(BITS)] + ["cap_dummy", "cap_parasitic"]]
+    lines += [f"parasitic_top_{level} = {params[f'parasitic_top_{level}']:.4f}" for level in range(LEVELS)]
+    lines += [f"parasitic_cap_{level}_ff = {params[f'parasitic_cap_{level}'] * 1e15:.4f}" for level in range(LEVELS)]
     lines += [f"offset_mv = {params['offset'] * 1e3:.4f}", f"memory_mv = {params['memory'] * 1e3:.4f}"]
     # ngspice has no periodic noise analysis, so the comparator's noise is the preamplifier's
     # with the latch held in reset, an estimate

@@ -29,7 +29,13 @@ RAMP_LOW = 0.1
 RAMP_HIGH = 2.4
 HITS_PER_CODE = 16
 NOMINAL_VREF = 2.5
+LSB = NOMINAL_VREF / 1024
 MODES = ("sine", "ramp", "dc")
+
+# Transition-level search: a ramp in half-LSB steps brackets every edge, and the brackets are
+# halved to 1/128 LSB, so each level is known to within 0.004 LSB and each DNL to within 0.008 LSB
+EDGE_STEP = 0.5 * LSB
+EDGE_RESOLUTION = LSB / 128
 
 
 class ModelError(RecordError):
@@ -93,10 +99,10 @@ def run_model(mode, params, seed, folder, vvp=None, amplitude=SINE_AMPLITUDE, lo
     """
     if mode not in MODES:
         raise ModelError(f"unknown mode {mode}; use one of {', '.join(MODES)}")
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     params = Path(params).resolve()
-    vvp = Path(vvp) if vvp else compile_model(folder)
+    vvp = Path(vvp).resolve() if vvp else compile_model(folder).resolve()
     codes_path = folder / f"{mode}_codes.txt"
     codes_path.unlink(missing_ok=True)
     arguments = [f"+mode={mode}", f"+params={params}", f"+seed={int(seed)}", f"+codes={codes_path}"]
@@ -137,6 +143,33 @@ def run_model(mode, params, seed, folder, vvp=None, amplitude=SINE_AMPLITUDE, lo
     return Run(found_taps, codes, cpu_seconds)
 
 
+class Levels(NamedTuple):
+    edges: np.ndarray
+    levels: np.ndarray
+    conversions: int
+    cpu_seconds: float
+
+
+def transition_levels(params, folder, vvp=None, low=RAMP_LOW, high=RAMP_HIGH, seed=1):
+    """Code-transition levels of the noiseless model between low and high, by a search per code.
+
+    Without noise the model is deterministic, so each level is found directly: a ramp brackets
+    every edge and the brackets are halved together, one DC run of the model for each halving.
+    """
+    folder = Path(folder)
+    vvp = Path(vvp) if vvp else compile_model(folder)
+    spent = {"conversions": 0, "cpu_seconds": 0.0}
+
+    def convert(taps):
+        run = run_model("dc", params, seed, folder, vvp=vvp, taps=taps, noiseless=True)
+        spent["conversions"] += len(taps)
+        spent["cpu_seconds"] += run.cpu_seconds
+        return run.codes
+
+    edges, levels = spectrum.transition_levels(convert, low, high, EDGE_STEP, EDGE_RESOLUTION)
+    return Levels(edges, levels, spent["conversions"], spent["cpu_seconds"])
+
+
 def read_taps(path):
     path = Path(path)
     if not path.is_file():
@@ -149,19 +182,28 @@ def read_taps(path):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("mode", choices=MODES)
+    parser.add_argument("mode", choices=MODES + ("levels",), help="levels: DNL from the noiseless model's transition levels")
     parser.add_argument("--params", default=str(NOMINAL), help="parameter file (default: model/nominal.params)")
     parser.add_argument("--seed", type=int, required=True)
     parser.add_argument("--folder", required=True, help="run folder")
     parser.add_argument("--controller", nargs="+", help="files that define sar_ctrl (default: the RTL)")
     parser.add_argument("--amplitude", type=float, default=SINE_AMPLITUDE, help="sine amplitude in V")
-    parser.add_argument("--low", type=float, default=RAMP_LOW, help="ramp start in V")
-    parser.add_argument("--high", type=float, default=RAMP_HIGH, help="ramp end in V")
+    parser.add_argument("--low", type=float, default=RAMP_LOW, help="ramp or search start in V")
+    parser.add_argument("--high", type=float, default=RAMP_HIGH, help="ramp or search end in V")
     parser.add_argument("--count", type=int, help="ramp conversions (default: about 16 a code)")
     parser.add_argument("--taps", help="file of DC taps, one a line")
     args = parser.parse_args()
 
     vvp = compile_model(args.folder, args.controller)
+
+    # Search the transition levels
+    if args.mode == "levels":
+        found = transition_levels(args.params, args.folder, vvp=vvp, low=args.low, high=args.high, seed=args.seed)
+        _, dnl = spectrum.dnl_from_levels(found.edges, found.levels)
+        print(f"dnl_lsb = {np.max(np.abs(dnl)):.4f}")
+        print(f"cpu_s = {found.cpu_seconds:.2f}")
+        return
+
     taps = read_taps(args.taps) if args.mode == "dc" and args.taps else None
     run = run_model(args.mode, args.params, args.seed, args.folder, vvp=vvp, amplitude=args.amplitude,
                     low=args.low, high=args.high, count=args.count, taps=taps)
@@ -172,7 +214,7 @@ def main():
         print(f"sndr_db = {sndr:.3f}")
         print(f"enob = {spectrum.enob(sndr):.3f}")
     elif args.mode == "ramp":
-        print(f"dnl_lsb = {spectrum.dnl_lsb(run.codes):.4f}")
+        print(f"dnl_histogram_lsb = {spectrum.dnl_lsb(run.codes):.4f}")
     else:
         for tap, code in zip(run.taps, run.codes):
             print(f"tap {tap:.6f} V: code {code}")

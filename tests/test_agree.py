@@ -8,8 +8,25 @@ from unittest import mock
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent / "bench"))
 
+import numpy as np  # noqa: E402
+
 import agree  # noqa: E402
+import model_sim  # noqa: E402
 import records  # noqa: E402
+
+LSB = model_sim.LSB
+
+
+def quantiser(moved=None):
+    """A converter of taps in volts whose code k starts at k LSB, or at moved[k] LSB where given."""
+    levels = np.arange(1024, dtype=float)
+    for code, level in (moved or {}).items():
+        levels[code] = level
+
+    def convert(taps):
+        return np.searchsorted(levels, np.asarray(taps, dtype=float) / LSB, side="right") - 1
+
+    return convert
 
 
 class Differences(unittest.TestCase):
@@ -30,6 +47,35 @@ class Differences(unittest.TestCase):
             agree.differences([1] * 7, [1] * 8)
         with self.assertRaises(records.RecordError):
             agree.differences([1] * 8, [1] * 9)
+
+
+class EdgeDistances(unittest.TestCase):
+    def test_ideal_quantiser(self):
+        taps = np.array([100.3, 100.8, 455.5, 700.02]) * LSB
+        found = agree.edge_distances(quantiser(), taps, [100, 100, 455, 700]) / LSB
+        print(f"  distances {np.round(found, 4)} LSB")
+        np.testing.assert_allclose(found, [0.3, 0.2, 0.5, 0.02], atol=0.005)
+
+    def test_moved_edges_in_both_orders(self):
+        # Code 101 starts 0.4 LSB late and code 301 0.4 LSB early, so the nearer edge changes
+        convert = quantiser({101: 101.4, 301: 300.6})
+        taps = np.array([101.2, 300.8, 300.5]) * LSB
+        found = agree.edge_distances(convert, taps, [100, 301, 300]) / LSB
+        np.testing.assert_allclose(found, [0.2, 0.2, 0.1], atol=0.005)
+
+    def test_codes_unlike_the_converter_fail(self):
+        with self.assertRaisesRegex(records.RecordError, "repeat"):
+            agree.edge_distances(quantiser(), np.array([100.3]) * LSB, [101])
+
+    def test_wide_code_fails(self):
+        # Code 100 reaches from 97 to 103 LSB, so its edges lie beyond the search
+        convert = quantiser({98: 96.0, 99: 96.5, 100: 97.0, 101: 103.0, 102: 103.5, 103: 104.0})
+        with self.assertRaisesRegex(records.RecordError, "beyond"):
+            agree.edge_distances(convert, np.array([100.3]) * LSB, convert([100.3 * LSB]))
+
+    def test_short_lists_fail(self):
+        with self.assertRaises(records.RecordError):
+            agree.edge_distances(quantiser(), np.array([100.3, 200.5]) * LSB, [100])
 
 
 class TransistorDeck(unittest.TestCase):

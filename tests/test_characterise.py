@@ -36,13 +36,13 @@ def hold_record(held, tracked, closed=380e-9, period=400e-9, inverted=False, dri
     return {"time": time, "on": on, "top": top}
 
 
-def bisect(threshold_after, dvdd=1.2, centre=0.0, span=characterise.SPAN, side=0.6):
-    """Trials of the deck's bisection on a comparator whose threshold follows threshold_after(side)."""
+def bisect(threshold, dvdd=1.2, centre=0.0, span=0.04, side=1):
+    """Trials of the deck's bisection of a target whose decision is 1 above threshold."""
     low, high = f"{centre - span:.6g}", f"{centre + span:.6g}"
     steps = []
     while float(high) - float(low) > 20e-6:
         trial = f"{(float(low) + float(high)) / 2:.6g}"
-        volts = dvdd if float(trial) > threshold_after(side) else 1e-7
+        volts = dvdd if float(trial) > threshold else 1e-7
         steps.append((side, float(trial), volts))
         if volts > dvdd / 2:
             high = trial
@@ -51,13 +51,38 @@ def bisect(threshold_after, dvdd=1.2, centre=0.0, span=characterise.SPAN, side=0
     return steps, (float(low) + float(high)) / 2
 
 
-def search(offset, memory, dvdd=1.2):
-    """Both searches of the deck on a comparator with the given offset and memory."""
-    def threshold(side):
-        return offset + memory if side > 0 else offset - memory
-    first, after_one = bisect(threshold, dvdd)
-    second, _ = bisect(threshold, dvdd, after_one, characterise.SECOND_SPAN, -0.6)
-    return first + second
+def threshold_run(after_one, after_zero, rested=None, injection=-0.6e-3, step=2.4e-3, dvdd=1.2, swap_step=False):
+    """Record and echoed trials of the threshold deck on a comparator with the given thresholds.
+
+    The plate sits injection below each trial's target at the second decision and one step
+    above it (after a 1) or below it (after a 0) at the first, which is decided against rested,
+    by default the mean of the other two.
+    """
+    rested = 0.5 * (after_one + after_zero) if rested is None else rested
+    first, one_target = bisect(after_one - injection, dvdd)
+    second, _ = bisect(after_zero - injection, dvdd, one_target, 1.25e-3, -1)
+    steps = first + second
+    period = characterise.TRIAL_PERIOD
+    time = np.arange(0, len(steps) * period + 5e-9, 0.25e-9)
+    phase, slot = time % period, np.minimum((time // period).astype(int), len(steps) - 1)
+    second_level = np.array([target + injection for _, target, _ in steps])
+    sign = np.array([side for side, _, _ in steps]) * (-1 if swap_step else 1)
+    first_level = second_level + sign * step
+    first_decision = (first_level > rested).astype(float)
+    second_decision = (second_level > np.array([after_one if side > 0 else after_zero for side, _, _ in steps])).astype(float)
+
+    # Strobes high from 93.75 to 125 ns and from 156.25 to 187.5 ns of each trial
+    strobe = np.where(((phase >= 93.75e-9) & (phase < 125e-9)) | (phase >= 156.25e-9), 3.3, 0.0)
+    strobe[time >= len(steps) * period] = 0.0
+    plate = np.where(phase < 125e-9, first_level[slot], second_level[slot])
+    decision = np.where((phase >= 96e-9) & (phase < 158e-9), first_decision[slot], np.nan)
+    later = phase >= 158e-9
+    decision[later] = second_decision[slot[later]]
+    early = phase < 96e-9
+    decision[early] = np.concatenate(([0.0], second_decision))[slot[early]]
+    decision[time >= len(steps) * period] = second_decision[-1]
+    record = {"time": time, "top": 1.25 + plate, "vcm": np.full_like(time, 1.25), "cmp": decision * dvdd, "strobe": strobe}
+    return record, steps
 
 
 class HoldInstants(unittest.TestCase):
@@ -104,53 +129,26 @@ class HoldInstants(unittest.TestCase):
 
 
 class Thresholds(unittest.TestCase):
-    def test_positive_threshold(self):
-        print("  comparator: bisections of known thresholds")
-        steps, _ = bisect(lambda side: 3.217e-3)
-        found = characterise.bisection_threshold([(trial, volts) for _, trial, volts in steps], 1.2)
-        self.assertAlmostEqual(found, 3.217e-3, delta=10e-6)
+    def test_searches_replayed(self):
+        print("  threshold deck: bisections of known thresholds")
+        record, steps = threshold_run(0.15e-3, -0.17e-3)
+        self.assertEqual(characterise.replay_searches(steps, 1.2), [12, 7])
 
-    def test_negative_threshold(self):
-        steps, _ = bisect(lambda side: -3.217e-3)
-        found = characterise.bisection_threshold([(trial, volts) for _, trial, volts in steps], 1.2)
-        self.assertAlmostEqual(found, -3.217e-3, delta=10e-6)
-
-    def test_swapped_decisions_fail(self):
-        steps, _ = bisect(lambda side: 3.217e-3)
-        swapped = [(trial, 1.2 - volts) for _, trial, volts in steps]
-        with self.assertRaises(records.RecordError):
-            characterise.bisection_threshold(swapped, 1.2)
-
-    def test_threshold_outside_the_bracket_fails(self):
-        steps, _ = bisect(lambda side: 0.05)
-        with self.assertRaisesRegex(records.RecordError, "outside"):
-            characterise.bisection_threshold([(trial, volts) for _, trial, volts in steps], 1.2)
-
-    def test_short_search_fails(self):
-        steps, _ = bisect(lambda side: 1e-3)
-        with self.assertRaisesRegex(records.RecordError, "wide"):
-            characterise.bisection_threshold([(trial, volts) for _, trial, volts in steps[:-2]], 1.2)
-
-    def test_decisions_read_against_dvdd(self):
-        # A decision at 0.7 V is a 1 at dvdd 1.2 V and a 0 at dvdd 1.6 V, so the searches part
-        steps, _ = bisect(lambda side: 1e-3)
-        steps = [(trial, 0.7 if volts > 0.6 else volts) for _, trial, volts in steps]
-        self.assertAlmostEqual(characterise.bisection_threshold(steps, 1.2), 1e-3, delta=10e-6)
-        with self.assertRaises(records.RecordError):
-            characterise.bisection_threshold(steps, 1.6)
+    def test_thresholds_after_a_one_and_a_zero(self):
+        for after_one, after_zero in ((0.15e-3, -0.17e-3), (-0.17e-3, 0.15e-3), (3.2e-3, 3.9e-3), (-21.3e-3, -21.9e-3)):
+            with self.subTest(after_one=after_one, after_zero=after_zero):
+                record, steps = threshold_run(after_one, after_zero)
+                found = characterise.circuit_thresholds(record, steps, 1.2)
+                print(f"  thresholds {after_one * 1e3:+.3f} and {after_zero * 1e3:+.3f} mV found as "
+                      f"{found[0] * 1e3:+.4f} and {found[1] * 1e3:+.4f} mV")
+                self.assertAlmostEqual(found[0], after_one, delta=15e-6)
+                self.assertAlmostEqual(found[1], after_zero, delta=15e-6)
 
     def test_offset_and_memory_from_both_searches(self):
-        print("  comparator: offset and memory from the two searches")
-        after_one, after_zero = characterise.comparator_thresholds(search(-1.2e-3, 0.25e-3), 1.2)
-        offset, memory = characterise.offset_and_memory(after_one, after_zero)
-        self.assertAlmostEqual(offset, -1.2e-3, delta=15e-6)
-        self.assertAlmostEqual(memory, 0.25e-3, delta=15e-6)
-
-    def test_memory_of_the_other_sign(self):
-        after_one, after_zero = characterise.comparator_thresholds(search(1.2e-3, -0.25e-3), 1.2)
-        offset, memory = characterise.offset_and_memory(after_one, after_zero)
-        self.assertAlmostEqual(offset, 1.2e-3, delta=15e-6)
-        self.assertAlmostEqual(memory, -0.25e-3, delta=15e-6)
+        record, steps = threshold_run(0.15e-3, -0.17e-3)
+        offset, memory = characterise.offset_and_memory(*characterise.circuit_thresholds(record, steps, 1.2))
+        self.assertAlmostEqual(offset, -0.01e-3, delta=15e-6)
+        self.assertAlmostEqual(memory, 0.16e-3, delta=15e-6)
 
     def test_offset_and_memory_in_both_orders(self):
         offset, memory = characterise.offset_and_memory(1.0e-3, 0.4e-3)
@@ -160,18 +158,72 @@ class Thresholds(unittest.TestCase):
         self.assertAlmostEqual(offset, 0.7e-3, delta=1e-12)
         self.assertAlmostEqual(memory, -0.3e-3, delta=1e-12)
 
+    def test_step_of_the_wrong_sign_fails(self):
+        # Bit 1 kept after a 0, or cleared after a 1, moves the plate the other way
+        record, steps = threshold_run(0.15e-3, -0.17e-3, swap_step=True)
+        with self.assertRaisesRegex(records.RecordError, "moves"):
+            characterise.circuit_thresholds(record, steps, 1.2)
+
+    def test_first_decision_of_the_other_sign_fails(self):
+        # A rested threshold above the first decision's level makes every first decision a 0
+        record, steps = threshold_run(0.15e-3, -0.17e-3, rested=5e-3)
+        with self.assertRaisesRegex(records.RecordError, "followed a decision of 0"):
+            characterise.circuit_thresholds(record, steps, 1.2)
+
+    def test_decision_unlike_the_echo_fails(self):
+        record, steps = threshold_run(0.15e-3, -0.17e-3)
+        flipped = list(steps)
+        side, target, volts = flipped[5]
+        flipped[5] = (side, target, 1.2 - volts)
+        with self.assertRaises(records.RecordError):
+            characterise.circuit_thresholds(record, flipped, 1.2)
+
+    def test_zero_above_a_one_fails(self):
+        # Plate levels that cross over near the threshold, as an unsettled solver would give
+        record, steps = threshold_run(0.15e-3, -0.17e-3)
+        trials = characterise.trial_levels(record, 19)
+        ones = [index for index, trial in enumerate(trials[:12]) if trial[3]]
+        zeros = [index for index, trial in enumerate(trials[:12]) if not trial[3]]
+        trials[ones[-1]] = trials[ones[-1]][:2] + (trials[zeros[-1]][2] - 1e-6, 1)
+        with self.assertRaisesRegex(records.RecordError, "lies above"):
+            characterise.circuit_threshold(trials[:12], 1)
+
+    def test_threshold_outside_the_bracket_fails(self):
+        record, steps = threshold_run(45e-3, 44.5e-3)
+        with self.assertRaisesRegex(records.RecordError, "outside"):
+            characterise.circuit_thresholds(record, steps, 1.2)
+
+    def test_memory_beyond_the_second_bracket_fails(self):
+        record, steps = threshold_run(0.15e-3, 1.6e-3)
+        with self.assertRaisesRegex(records.RecordError, "outside"):
+            characterise.circuit_thresholds(record, steps, 1.2)
+
+    def test_short_search_fails(self):
+        record, steps = threshold_run(0.15e-3, -0.17e-3)
+        with self.assertRaisesRegex(records.RecordError, "echoed 18 trials"):
+            characterise.circuit_thresholds(record, steps[:-1], 1.2)
+
+    def test_decisions_read_against_dvdd(self):
+        # A decision at 0.7 V is a 1 at dvdd 1.2 V and a 0 at dvdd 1.6 V, so the replay fails
+        steps, _ = bisect(1e-3)
+        steps = [(trial, 0.7 if volts > 0.6 else volts) for _, trial, volts in steps]
+        self.assertAlmostEqual(characterise.bisection_threshold(steps, 1.2, 0.0, 0.04), 1e-3, delta=10e-6)
+        with self.assertRaises(records.RecordError):
+            characterise.bisection_threshold(steps, 1.6, 0.0, 0.04)
+
+    def test_strobe_missing_fails(self):
+        record, steps = threshold_run(0.15e-3, -0.17e-3)
+        record["strobe"] = np.zeros_like(record["strobe"])
+        with self.assertRaisesRegex(records.RecordError, "strobe"):
+            characterise.circuit_thresholds(record, steps, 1.2)
+
     def test_trial_lines_are_read(self):
-        log = "vcm_level = 1.25\ntrial 0.6 0 1.2\ntrial -0.6 -7.8125E-05 1.23102E-07\nNo. of Data Rows : 403\n"
-        self.assertEqual(characterise.trial_steps(log), [(0.6, 0.0, 1.2), (-0.6, -7.8125e-05, 1.23102e-07)])
+        log = "trial1                                     3.3\ntrial 1 0 1.2\ntrial -1 -7.8125E-05 1.23102E-07\nNo. of Data Rows : 403\n"
+        self.assertEqual(characterise.trial_steps(log), [(1.0, 0.0, 1.2), (-1.0, -7.8125e-05, 1.23102e-07)])
 
     def test_garbled_trial_line_fails(self):
         with self.assertRaisesRegex(records.RecordError, "unreadable trial"):
             characterise.trial_steps((CASES / "characterise_comparator_garbled.log").read_text())
-
-    def test_missing_search_fails(self):
-        only_first = [step for step in search(0.0, 0.2e-3) if step[0] > 0]
-        with self.assertRaises(records.RecordError):
-            characterise.comparator_thresholds(only_first, 1.2)
 
 
 class Noise(unittest.TestCase):
@@ -259,6 +311,21 @@ class Capacitances(unittest.TestCase):
         with self.assertRaises(records.RecordError):
             records.read_ac(CASES / "characterise_caps_garbled.txt")
 
+    def test_plate_loads_by_level(self):
+        print("  capacitances: the plate's load at nine levels")
+        found = [{"cap_parasitic": (170 + level * (level - 4)) * 1e-15} for level in range(9)]
+        loads = characterise.plate_loads(found)
+        self.assertEqual([loads[f"parasitic_top_{level}"] for level in range(9)], characterise.PLATE_LEVELS)
+        self.assertAlmostEqual(characterise.PLATE_LEVELS[4], 1.25, places=12)
+        self.assertAlmostEqual(loads["parasitic_cap_0"], 170e-15, delta=1e-21)
+        self.assertAlmostEqual(loads["parasitic_cap_4"], 170e-15, delta=1e-21)
+        self.assertAlmostEqual(loads["parasitic_cap_8"], 202e-15, delta=1e-21)
+        self.assertAlmostEqual(loads["parasitic_cap_2"], 166e-15, delta=1e-21)
+
+    def test_plate_loads_of_eight_levels_fail(self):
+        with self.assertRaisesRegex(records.RecordError, "8 levels"):
+            characterise.plate_loads([{"cap_parasitic": 170e-15}] * 8)
+
 
 class Parameters(unittest.TestCase):
     def setUp(self):
@@ -274,7 +341,7 @@ class Parameters(unittest.TestCase):
         characterise.write_params(params, path)
         lines = [line.split() for line in path.read_text().splitlines() if not line.startswith("#")]
         self.assertEqual([name for name, _ in lines], list(characterise.NAMES))
-        self.assertEqual(len(characterise.NAMES), 37)
+        self.assertEqual(len(characterise.NAMES), 55)
         self.assertEqual([float(value) for _, value in lines], [params[name] for name in characterise.NAMES])
 
     def test_missing_parameter_fails(self):

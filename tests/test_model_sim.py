@@ -101,24 +101,74 @@ class Model(unittest.TestCase):
         self.assertEqual(codes, [math.floor(tap / LSB + more) for tap, more in zip(taps, extra)])
         self.assertEqual(codes, [995, 1018, 921])
 
+    def parasitic(self, loads):
+        """Changes that give the top plate the given parasitic at its nine levels, and cap_parasitic at vcm."""
+        changes = {f"parasitic_cap_{level}": load for level, load in enumerate(loads)}
+        changes["cap_parasitic"] = loads[4]
+        return changes
+
     def test_parasitic_attenuates_dac(self):
         # A parasitic equal to the array halves every DAC step, so the gain about mid-scale doubles
-        params = self.params(cap_parasitic=1024 * UNIT)
+        params = self.params(**self.parasitic([1024 * UNIT] * 9))
         taps = [1.35, 1.15, 1.25 + 0.3 * LSB]
         codes = self.convert(taps, params)
         print(f"  codes {codes}")
         self.assertEqual(codes, [1023 - (math.ceil(512 + (1.25 - tap) * 2048 / VREF) - 1) for tap in taps])
         self.assertEqual(codes, [593, 430, 512])
 
+    def test_parasitic_that_follows_the_plate(self):
+        # A parasitic equal to the array up to 0.9625 V, falling linearly to none at 1.25 V and
+        # above. A plate held above 1.25 V never meets it, so those taps convert ideally. A plate
+        # held at h below 0.9625 V needs the charge of the array over (1.25 - h) plus the
+        # parasitic's, array times (0.9625 - h + 0.14375), to reach vcm, so the code is
+        # 512 + (2 tap - 2.64375) / LSB with tap = 2.5 - h.
+        params = self.params(**self.parasitic([1024 * UNIT] * 4 + [0.0] * 5))
+        taps = [0.8, 1.15, 1.6, 1.7]
+        codes = self.convert(taps, params)
+        print(f"  codes {codes}")
+        self.assertEqual(codes[:2], [ideal_code(tap) for tap in taps[:2]])
+        self.assertEqual(codes[2:], [512 + math.floor((2 * tap - 2.64375) / LSB) for tap in taps[2:]])
+        self.assertEqual(codes, [327, 471, 739, 821])
+
     def test_memory(self):
-        # The first decision of a conversion follows the last one before it, which is 1 after an
-        # even code. With 0.3 LSB of memory, a tap 0.15 LSB above mid-scale reads 511 after an odd
-        # code or at the start, and 512 after an even one.
+        # The last decision of code 100 or 101 follows a decision of 1, and that of code 102 or 103
+        # a decision of 0. With 0.3 LSB of memory the edge to 101 falls to 100.7 LSB and the edge
+        # to 103 rises to 103.3 LSB. The first decision of a conversion follows the sampling
+        # phase, a rest, so a tap 0.15 LSB above mid-scale reads 512 whatever came before.
         params = self.params(memory=0.3 * LSB)
         middle = 1.25 + 0.15 * LSB
-        taps = [middle, tap_of(100), middle, tap_of(101), middle]
-        self.assertEqual(self.convert(taps, params), [511, 100, 512, 101, 511])
-        self.assertEqual(self.convert(taps), [512, 100, 512, 101, 512])
+        taps = [middle, tap_of(100, 0.85), middle, tap_of(103, 0.15), middle]
+        self.assertEqual(self.convert(taps, params), [512, 101, 512, 102, 512])
+        self.assertEqual(self.convert(taps), [512, 100, 512, 103, 512])
+
+    def test_memory_of_the_other_sign(self):
+        params = self.params(memory=-0.3 * LSB)
+        taps = [tap_of(100, 0.15), tap_of(102, 0.85)]
+        self.assertEqual(self.convert(taps, params), [99, 103])
+        self.assertEqual(self.convert(taps), [100, 102])
+
+    def levels(self, params, name):
+        Model.runs += 1
+        found = model_sim.transition_levels(params, self.root / f"levels_{Model.runs}", vvp=self.vvp, low=1.0, high=1.3)
+        return spectrum.dnl_from_levels(found.edges, found.levels)
+
+    def test_levels_of_the_ideal_model(self):
+        codes, dnl = self.levels(model_sim.NOMINAL, "ideal")
+        print(f"  codes {codes[0]} to {codes[-1]}, largest |DNL| {np.max(np.abs(dnl)):.4f}")
+        self.assertEqual((codes[0], codes[-1]), (410, 531))
+        self.assertLessEqual(np.max(np.abs(dnl)), model_sim.EDGE_RESOLUTION / LSB)
+
+    def test_levels_with_bit_4_off(self):
+        # Bit 4 of the DAC code sets where the output code reaches 16 mod 32, because the code is
+        # 1023 minus the DAC code: a heavy bit 4 widens those codes and narrows the codes 0 mod 32
+        for error in (0.3, -0.3):
+            with self.subTest(error=error):
+                codes, dnl = self.levels(self.params(cap_4=(16 + error) * UNIT), f"bit4_{error}")
+                sets, clears = codes % 32 == 16, codes % 32 == 0
+                print(f"  bit 4 off by {error:+.1f} unit: DNL {dnl[sets].mean():+.4f} and {dnl[clears].mean():+.4f}")
+                np.testing.assert_allclose(dnl[sets], error, atol=0.015)
+                np.testing.assert_allclose(dnl[clears], -error, atol=0.015)
+                np.testing.assert_allclose(dnl[~(sets | clears)], 0.0, atol=0.015)
 
     def check_spread(self, params, rms_lsb):
         # Convert one tap 200 times and compare the spread of the codes with the noise and rounding
@@ -235,6 +285,10 @@ class Failures(unittest.TestCase):
     def test_unknown_mode(self):
         with self.assertRaisesRegex(ModelError, "unknown mode"):
             model_sim.run_model("step", model_sim.NOMINAL, 1, self.root / "run", vvp=self.vvp)
+
+    def test_levels_without_parameters(self):
+        with self.assertRaisesRegex(ModelError, "cannot open"):
+            model_sim.transition_levels(self.root / "none.params", self.root / "levels", vvp=self.vvp, low=1.0, high=1.3)
 
     def test_missing_controller(self):
         with self.assertRaisesRegex(ModelError, "missing"):

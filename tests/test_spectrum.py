@@ -132,6 +132,122 @@ class Dnl(unittest.TestCase):
             spectrum.dnl_lsb(np.array([], dtype=int))
 
 
+def sar(weights, offset=0.0):
+    """A noiseless SAR converter of inputs in LSB, whose DAC bits weigh the given LSB."""
+    weights = np.asarray(weights, dtype=float)
+
+    def convert(inputs):
+        inputs = np.asarray(inputs, dtype=float)
+        codes = np.zeros(len(inputs), dtype=int)
+        for bit in range(9, -1, -1):
+            trial = codes | (1 << bit)
+            level = ((trial[:, None] >> np.arange(10)) & 1) @ weights + offset
+            codes = np.where(inputs >= level, trial, codes)
+        convert.conversions += len(inputs)
+        return codes
+
+    convert.conversions = 0
+    return convert
+
+
+def weights(**errors):
+    """Binary weights in LSB with the given bits off by the given LSB (bit4=0.3)."""
+    found = [2.0 ** bit for bit in range(10)]
+    for name, error in errors.items():
+        found[int(name[3:])] += error
+    return found
+
+
+def levels_of(convert, low=40.3, high=980.6):
+    return spectrum.transition_levels(convert, low, high, 0.5, 1 / 128)
+
+
+class TransitionLevels(unittest.TestCase):
+    def test_ideal_levels_and_dnl(self):
+        convert = sar(weights())
+        edges, levels = levels_of(convert)
+        _, dnl = spectrum.dnl_from_levels(edges, levels)
+        print(f"  ideal SAR: {len(edges)} levels from {convert.conversions} conversions, largest |DNL| {np.max(np.abs(dnl)):.4f}")
+        self.assertEqual((edges[0], edges[-1]), (41, 980))
+        np.testing.assert_allclose(levels, edges, atol=1 / 256 + 1e-12)
+        self.assertLessEqual(np.max(np.abs(dnl)), 1 / 128)
+        self.assertLess(convert.conversions, 8.1 * len(edges))
+
+    def test_offset_moves_levels_only(self):
+        edges, levels = levels_of(sar(weights(), offset=3.3))
+        np.testing.assert_allclose(levels, edges + 3.3, atol=1 / 256 + 1e-12)
+        self.assertEqual(edges[0], 38)
+
+    def test_one_bit_heavy_or_light(self):
+        # Bit 4 off by e makes the code below each edge where bit 4 sets (k = 15 mod 32) 1 + e
+        # LSB wide, and the code below each edge where it clears (k = 31 mod 32) 1 - e
+        for error in (0.3, -0.3, 0.6):
+            with self.subTest(error=error):
+                codes, dnl = spectrum.dnl_from_levels(*levels_of(sar(weights(bit4=error))))
+                sets, clears = codes % 32 == 15, codes % 32 == 31
+                print(f"  bit 4 off by {error:+.1f} LSB: DNL {dnl[sets].mean():+.4f} where it sets, "
+                      f"{dnl[clears].mean():+.4f} where it clears")
+                np.testing.assert_allclose(dnl[sets], error, atol=0.01)
+                np.testing.assert_allclose(dnl[clears], -error, atol=0.01)
+                np.testing.assert_allclose(dnl[~(sets | clears)], 0.0, atol=0.01)
+
+    def test_light_bit_loses_codes(self):
+        codes, dnl = spectrum.dnl_from_levels(*levels_of(sar(weights(bit5=-1.0))))
+        missing = codes % 64 == 31
+        np.testing.assert_allclose(dnl[missing], -1.0, atol=0.01)
+        self.assertAlmostEqual(float(np.max(np.abs(dnl))), 1.0, delta=0.01)
+
+    def test_worst_in_both_orders(self):
+        # A third code takes up the difference, so the mean width stays 1 LSB and the DNL is exact
+        for wide, narrow in ((0.3, -0.45), (-0.45, 0.3), (0.45, -0.3), (-0.3, 0.45)):
+            with self.subTest(first=wide, second=narrow):
+                widths = np.ones(100)
+                widths[[20, 60, 80]] += [wide, narrow, -wide - narrow]
+                levels = np.concatenate(([200.0], 200.0 + np.cumsum(widths)))
+                codes, dnl = spectrum.dnl_from_levels(np.arange(200, 301), levels)
+                self.assertAlmostEqual(float(np.max(np.abs(dnl))), 0.45, places=9)
+                self.assertAlmostEqual(dnl[20], wide, places=9)
+                self.assertEqual(codes[20], 220)
+
+    def test_not_monotonic_fails(self):
+        # One input region that reads a code below its neighbours
+        ideal = sar(weights())
+
+        def folded(inputs):
+            codes = ideal(inputs)
+            return np.where((np.asarray(inputs) >= 600.0) & (np.asarray(inputs) < 601.5), 590, codes)
+
+        with self.assertRaisesRegex(RecordError, "not monotonic"):
+            levels_of(folded)
+
+    def test_garbled_converter_output_fails(self):
+        ideal = sar(weights())
+        cases = {"count": lambda inputs: ideal(inputs)[:-1],
+                 "range": lambda inputs: ideal(inputs) + 100,
+                 "integers": lambda inputs: ideal(inputs) + 0.5}
+        for name, convert in cases.items():
+            with self.subTest(name), self.assertRaises(RecordError):
+                levels_of(convert)
+
+    def test_impossible_search_fails(self):
+        with self.assertRaises(RecordError):
+            spectrum.transition_levels(sar(weights()), 500, 400, 0.5, 1 / 128)
+        with self.assertRaises(RecordError):
+            spectrum.transition_levels(sar(weights()), 400, 500, 0.5, 1.0)
+        with self.assertRaisesRegex(RecordError, "too few"):
+            spectrum.transition_levels(sar(weights()), 400.2, 401.9, 0.5, 1 / 128)
+
+    def test_garbled_levels_fail(self):
+        with self.assertRaisesRegex(RecordError, "never fall"):
+            spectrum.dnl_from_levels([10, 11, 12, 13], [10.0, 11.0, 10.5, 13.0])
+        with self.assertRaisesRegex(RecordError, "consecutive"):
+            spectrum.dnl_from_levels([10, 11, 13, 14], [10.0, 11.0, 12.0, 13.0])
+        with self.assertRaises(RecordError):
+            spectrum.dnl_from_levels([10, 11], [10.0, 11.0])
+        with self.assertRaises(RecordError):
+            spectrum.dnl_from_levels([10, 11, 12], [10.0, float("nan"), 12.0])
+
+
 class Files(unittest.TestCase):
     def setUp(self):
         self.folder = tempfile.TemporaryDirectory()
