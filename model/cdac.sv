@@ -80,18 +80,6 @@ module cdac (
             + 0.5 * (parasitic(level) - parasitic_cap[k]) * span;
     endfunction
 
-    // Find the grid cell that holds a charge, starting from a guess of the level. Outside the
-    // grid the charge is linear in the level, so the end cells extend exactly.
-    function automatic int grid_cell(real wanted, real guess);
-        int j;
-        j = $rtoi($floor((guess - GRID_LOW) / GRID_STEP));
-        if (j < 0) j = 0;
-        if (j > GRID_POINTS - 2) j = GRID_POINTS - 2;
-        while (j > 0 && grid_charge[j] > wanted) j--;
-        while (j < GRID_POINTS - 2 && grid_charge[j + 1] < wanted) j++;
-        return j;
-    endfunction
-
     function automatic real charge_at(real level);
         int j;
         real share;
@@ -115,8 +103,15 @@ module cdac (
                 held_load = array_cap + parasitic(held);
                 last_held = held;
             end
+            // Start from the level that the load at the held level gives, and step to the grid
+            // cell that holds the charge. Outside the grid the charge is linear in the level,
+            // so the end cells extend exactly.
             wanted = held_charge + charge[dac];
-            found = grid_cell(wanted, held + charge[dac] / held_load);
+            found = $rtoi((held + charge[dac] / held_load - GRID_LOW) / GRID_STEP);
+            if (found < 0) found = 0;
+            if (found > GRID_POINTS - 2) found = GRID_POINTS - 2;
+            while (found > 0 && grid_charge[found] > wanted) found--;
+            while (found < GRID_POINTS - 2 && grid_charge[found + 1] < wanted) found++;
             top = GRID_LOW + GRID_STEP * (found + (wanted - grid_charge[found]) / (grid_charge[found + 1] - grid_charge[found]));
         end
     end
