@@ -41,6 +41,11 @@ xlogic dvdd 0 clk rst_n start low low low low low low low low low low low low cm
 + code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 done cmp_raw sar_logic
 xana avdd dvdd 0 vref tap sample strobe dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 pd cmp adc_analog
 
+* Start the comparator's output latch reset and the top plate discharged. The sampling switch
+* is open at the operating point, so the top plate and the inner nodes of its unit capacitors
+* have no DC path, and one mismatch sample at ff_cold failed its operating point without them.
+.ic v(xana.xcmp.q)=0 v(xana.top)=0
+
 * Solve with KLU and reltol 1e-3 with steps of at most 2 ns, which take half the CPU time of
 * reltol 1e-4 and 0.5 ns steps. Over three conversions at tt the top plate at every decision
 * instant moved by at most 8 uV (0.003 LSB) and no code moved.

@@ -55,6 +55,9 @@ xlogic dvdd 0 clk rst_n start low test_mode test_code9 test_code8 test_code7 low
 + code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 done cmp_raw sar_logic
 xana avdd dvdd 0 vref tap sample strobe dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 pd cmp adc_analog
 
+* Start the comparator's output latch and the top plate as the convert deck does
+.ic v(xana.xcmp.q)=0 v(xana.top)=0
+
 * Solve as the convert deck does, with KLU, reltol 1e-3 and steps of at most 2 ns
 .options method=gear reltol=1e-3 klu
 .save v(source) v(sample) v(done) v(strobe) v(test_mode) v(cmp_raw) v(xana.top) v(xana.vcm)
