@@ -69,9 +69,11 @@ def merge(lines):
         model, gate, bulk = item[:3]
         members = groups[item]
 
-        # Keep the orientation that most fingers have, and swap the others' areas
+        # Keep the orientation that most fingers have, and swap the others' areas. On a tie the
+        # first finger's orientation is kept, because the order of a set changes from one Python
+        # process to the next and every build would get other drain areas.
         orientations = [(drain, source) for _, drain, source, _ in members]
-        drain, source = max(set(orientations), key=orientations.count)
+        drain, source = max(orientations, key=orientations.count)
         totals = dict.fromkeys(SUMMED, 0.0)
         for _, finger_drain, _, parameters in members:
             flipped = finger_drain != drain

@@ -1,5 +1,6 @@
 """Tests of the finger merge of the extracted driver."""
 
+import os
 import subprocess
 import sys
 import tempfile
@@ -16,7 +17,7 @@ def finger(name, drain, gate, source, bulk="vss", width="10u", length="1u", ad="
             f"w={width} l={length} pre_layout=0")
 
 
-def run(body, text=None):
+def run(body, text=None, environment=None):
     folder = Path(tempfile.mkdtemp(prefix="merge_"))
     source = folder / "extracted.spice"
     target = folder / "merged.spice"
@@ -24,7 +25,8 @@ def run(body, text=None):
         text = "* cell, extracted by Magic\n.subckt cell a b c vss\n" + "\n".join(body) + "\n.ends cell\n"
     source.write_text(text)
     print(f"  case: {folder.name}")
-    done = subprocess.run([sys.executable, str(SCRIPT), str(source), str(target)], capture_output=True, text=True)
+    done = subprocess.run([sys.executable, str(SCRIPT), str(source), str(target)], capture_output=True, text=True,
+                          env=os.environ | (environment or {}))
     devices = {}
     if done.returncode == 0:
         for line in target.read_text().splitlines():
@@ -60,6 +62,20 @@ class Merge(unittest.TestCase):
         self.assertEqual(nets[0], "a")
         self.assertAlmostEqual(number(parameters["ad"]), 3e-12)
         self.assertAlmostEqual(number(parameters["as"]), 9e-12)
+
+    def test_tie_keeps_the_first_finger_in_every_process(self):
+        print("  case: two fingers the opposite way round, under eight hash seeds")
+        body = [finger("X1", "vss", "b", "a", ad="1p", area="3p"), finger("X2", "a", "b", "vss", ad="2p", area="5p")]
+        texts = set()
+        for seed in range(8):
+            done, devices, target = run(body, environment={"PYTHONHASHSEED": str(seed)})
+            self.assertEqual(done.returncode, 0, done.stderr)
+            nets, parameters = devices["X1"]
+            self.assertEqual(nets[0], "vss")
+            self.assertAlmostEqual(number(parameters["ad"]), 6e-12)
+            self.assertAlmostEqual(number(parameters["as"]), 5e-12)
+            texts.add(target.read_text())
+        self.assertEqual(len(texts), 1)
 
     def test_other_gate_length_or_width_stays_apart(self):
         body = [finger("X1", "a", "b", "vss"), finger("X2", "a", "c", "vss"), finger("X3", "a", "b", "vss", length="2u"),
