@@ -8,8 +8,6 @@ import records
 
 EDGE = 0.1e-9  # replayed comparator edges
 DECKS = ("supply_analog", "supply_logic")
-TRAP = ".options method=trap reltol=1e-4\n"
-GEAR = ".options method=gear reltol=1e-4 klu\n"
 
 
 def replay_source(time, values, level, name="vcmp", node="cmp_replay"):
@@ -28,24 +26,6 @@ def replay_source(time, values, level, name="vcmp", node="cmp_replay"):
     return f"{name} {node} 0 pwl({text})\n"
 
 
-def run_controller(text, folder):
-    """Figures of the controller deck, run once more with gear and KLU if trap stops at a clock edge.
-
-    Each integration method has stopped with 'timestep too small' at a clock edge on some
-    comparator record and run through on others, and the two agree within 1.2% where both run.
-    """
-    if text.count(TRAP) != 1:
-        raise records.RecordError(f"the controller deck no longer holds one line '{TRAP.strip()}'")
-    try:
-        return decks.figures(decks.run_deck("supply_logic", text, folder))
-    except records.RecordError:
-        log = Path(folder) / "supply_logic.log"
-        if not log.is_file() or "Timestep too small" not in log.read_text(errors="replace"):
-            raise
-    print("supply: trap stopped at a time step too small; running the controller deck with gear and KLU", flush=True)
-    return decks.figures(decks.run_deck("supply_logic_gear", text.replace(TRAP, GEAR), folder))
-
-
 def main():
     folder = Path(records.environment_text("SIGNOFF_DIR"))
     header, netlist = records.environment_text("SIGNOFF_HEADER"), records.environment_text("SIGNOFF_NETLIST")
@@ -61,7 +41,7 @@ def main():
     print("supply: controller as transistor cells", flush=True)
     record = records.read(folder / "cmp.txt")
     (folder / "cmp_source.spice").write_text(replay_source(records.column(record, "time"), records.column(record, "cmp"), dvdd / 2))
-    logic = run_controller(texts["supply_logic"], folder)
+    logic = decks.figures(decks.run_deck("supply_logic", texts["supply_logic"], folder))
     analog_done, logic_done = decks.figure(analog, "done_ns", 2), decks.figure(logic, "done_ns", 2)
     if max(abs(a - b) for a, b in zip(analog_done, logic_done)) > 2e-9:
         raise records.RecordError(f"the two decks raised done at different times: {analog_done} and {logic_done}")

@@ -43,13 +43,13 @@ xls_dac2 dac2 trial2 trial2_b dvdd_load avdd_load 0 lvlshift
 xls_dac1 dac1 trial1 trial1_b dvdd_load avdd_load 0 lvlshift
 xls_dac0 dac0 trial0 trial0_b dvdd_load avdd_load 0 lvlshift
 
-* Integrate with trap and the default solver, and step in 1 ns at most. With gear the run
-* stopped with 'timestep too small' at a clock edge on an older record, and with KLU on the
-* record of the converter deck at reltol 1e-3. bench/supply.py reruns the deck with gear and
-* KLU when trap stops so. Stop just after the second done.
-.options method=trap reltol=1e-4
+* Integrate with gear and KLU at reltol 1e-4, with steps of at most 5 ns and 0.01 fF from every
+* node to ground (cshunt), which adds about 0.1% to the current. Trap without KLU, gear with
+* 1 ns steps and no cshunt, and this setting at reltol 1e-3 each stopped with 'timestep too
+* small' at a clock edge on some comparator records. Stop just after the second done.
+.options method=gear reltol=1e-4 klu cshunt=1e-17
 .save i(vdvdd) v(done)
-.tran 1n 2.3u
+.tran 1n 2.3u 0 5n
 
 .control
 set num_threads=1

@@ -1,5 +1,7 @@
 """Tests of the supply bench's command."""
 
+import io
+import os
 import re
 import sys
 import tempfile
@@ -10,8 +12,9 @@ from pathlib import Path
 import numpy as np
 
 HERE = Path(__file__).parent
-sys.path[:0] = [str(HERE.parent / "bench")]
+sys.path[:0] = [str(HERE), str(HERE.parent / "bench")]
 import records  # noqa: E402
+import records_synth  # noqa: E402
 import decks  # noqa: E402
 import supply  # noqa: E402
 
@@ -105,48 +108,54 @@ class Expand(unittest.TestCase):
         self.assertIn(".include tap.spice", decks.expand("Title\n.include tap.spice\n", "/root", "/kit"))
 
 
-class Controller(unittest.TestCase):
-    DECK = "Controller\n.options method=trap reltol=1e-4\n.tran 1n 2.3u\n"
+class Bench(unittest.TestCase):
+    ANALOG = "avdd_ma = 0.5\ndvdd_ma = 0.001\nvref_ma = 0.03\ndone_ns = 1.25e-06 2.25e-06\n"
 
-    def run_with(self, outcomes):
-        """Run the controller deck against a stand-in for ngspice that gives outcomes in turn."""
-        texts = []
+    def run_with(self, logic):
+        """Run the bench against a stand-in for ngspice; logic is the controller deck's log, or an exception."""
+        self.calls = []
 
         def stand_in(name, text, folder):
-            texts.append(text)
-            outcome = outcomes[len(texts) - 1]
-            if outcome.startswith("fail:"):
-                (Path(folder) / f"{name}.log").write_text(outcome[5:])
-                raise records.RecordError(f"ngspice failed on {name}")
-            return outcome
+            self.calls.append(name)
+            if name == "supply_analog":
+                time = np.arange(0, 2.3e-6, 1e-9)
+                records_synth.write(Path(folder) / "cmp.txt", {"time": time, "v(cmp)": np.where(time > 1.0005e-6, 1.2, 0.0)})
+                return self.ANALOG
+            if isinstance(logic, Exception):
+                raise logic
+            return logic
 
-        with tempfile.TemporaryDirectory() as folder, mock.patch.object(supply.decks, "run_deck", side_effect=stand_in):
-            found = supply.run_controller(self.DECK, folder)
-        return found, texts
+        with tempfile.TemporaryDirectory() as folder:
+            environment = {"SIGNOFF_DIR": folder, "SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice",
+                           "SIGNOFF_DVDD": "1.2"}
+            with mock.patch.dict(os.environ, environment), mock.patch.object(supply.decks, "prepare"), \
+                    mock.patch.object(supply.decks, "load", side_effect=lambda name, *rest: f"{name} deck\n"), \
+                    mock.patch.object(supply.decks, "run_deck", side_effect=stand_in), \
+                    mock.patch("sys.stdout", new_callable=io.StringIO) as printed:
+                supply.main()
+            source = (Path(folder) / "cmp_source.spice").read_text()
+        return records_synth.figures(printed.getvalue()), source
 
-    def test_trap_run_is_kept(self):
-        found, texts = self.run_with(["logic_ma = 0.0158\n"])
-        self.assertEqual(found["logic_ma"], [0.0158])
-        self.assertEqual(len(texts), 1)
+    def test_currents_add_up(self):
+        print("  case: 0.5 mA of avdd, 0.03 mA of vref, 0.001 and 0.016 mA of dvdd")
+        found, source = self.run_with("logic_ma = 0.016\ndone_ns = 1.2505e-06 2.2505e-06\n")
+        self.assertEqual(self.calls, ["supply_analog", "supply_logic"])
+        self.assertAlmostEqual(found["dvdd_ma"], 0.017)
+        self.assertAlmostEqual(found["logic_ma"], 0.016)
+        self.assertAlmostEqual(found["current_ma"], 0.547)
+        instants, levels = points(source)
+        self.assertAlmostEqual(np.interp(1.0005e-6, instants, levels), 0.6, delta=0.01)
 
-    def test_time_step_failure_runs_gear(self):
-        print("  case: trap stops at a clock edge, gear runs through")
-        found, texts = self.run_with(["fail:doAnalyses: TRAN:  Timestep too small; trouble with node clk\n", "logic_ma = 0.0156\n"])
-        self.assertEqual(found["logic_ma"], [0.0156])
-        self.assertIn(".options method=gear reltol=1e-4 klu", texts[1])
-        self.assertNotIn("method=trap", texts[1])
-
-    def test_other_failure_is_not_retried(self):
+    def test_controller_failure_is_not_rerun(self):
+        print("  case: the controller deck stops with a time step too small")
         with self.assertRaises(records.RecordError):
-            self.run_with(["fail:Error: unknown subckt\n", "logic_ma = 0.0156\n"])
+            self.run_with(records.RecordError("ngspice failed on supply_logic.sp"))
+        self.assertEqual(self.calls, ["supply_analog", "supply_logic"])
 
-    def test_both_failing_fails(self):
+    def test_done_apart_fails(self):
+        print("  case: the controller deck raises its first done 10 ns late")
         with self.assertRaises(records.RecordError):
-            self.run_with(["fail:Timestep too small\n", "fail:Timestep too small\n"])
-
-    def test_deck_without_the_trap_line_fails(self):
-        with self.assertRaises(records.RecordError):
-            supply.run_controller("Controller\n.tran 1n 2.3u\n", "/tmp")
+            self.run_with("logic_ma = 0.016\ndone_ns = 1.26e-06 2.25e-06\n")
 
 
 class KitCells(unittest.TestCase):
