@@ -19,7 +19,7 @@ xtap source tap 0 tap_divider
 
 * Start the held top plate where a long idle leaves it. The switch is open from the start,
 * because the controller holds sample low in reset and when idle.
-.ic v(xana.top)={top_start}
+.ic v(xana.top)={top_start} v(xana.xcmp.q)=0
 
 * Pins: 16 MHz clock with 1 ns edges through 50 Ohm, reset released at 100 ns, start raised
 * at 400 ns and held, so the first conversion samples from 437.5 to 812.5 ns and the second
