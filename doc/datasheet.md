@@ -28,15 +28,24 @@ One ground, vss, serves both domains.
 
 ## Conversion
 
-A conversion takes 16 cycles of the clock. The DAC top plate tracks the driver output for
-the first six cycles (375 ns). The switch then opens, and in each of the next ten cycles one
-bit is tried on the rising edge and decided by the comparator on the falling edge. At the end
-of the sixteenth cycle the code is loaded and done is high for one cycle, while the next
-sampling phase starts. The code is 1023 minus the DAC search result, which undoes the
-driver's inversion, so it rises with the tap.
+A conversion takes 16 cycles of the clock. The controller closes the sampling switch on the
+rising edge that takes start, and the DAC top plate tracks the driver output for six cycles
+(375 ns). The switch then opens, and in each of the next ten cycles one bit is tried on the
+rising edge and decided by the comparator on the falling edge. At the end of the sixteenth
+cycle the code is loaded, done is high for one cycle and the DAC returns to mid-scale. If
+start is still high on that edge, the switch closes again on it and the next conversion
+begins, so conversions repeat at 1 MS/s. The code is 1023 minus the DAC search result, which
+undoes the driver's inversion, so it rises with the tap.
 
-Reset and power-down leave the switch closed with the DAC at mid-scale. After rst_n rises,
-the controller is released on the second rising clock edge and takes start on the next one.
+The switch is bootstrapped, and its boosted gate can be held only for a short time, so it is
+closed only in the six sampling cycles. It is open when the converter is idle, in reset and
+in power-down, with the DAC at mid-scale, and no DAC bit moves while it is open and idle. The
+held top plate therefore keeps the last sampled level while idle and slowly leaks toward a
+rail. The first sampling phase after a long idle starts from that level and settles within
+the six cycles from either rail (idle bench, below).
+
+After rst_n rises, the controller is released on the second rising clock edge and takes start
+on the next one.
 
 ## Power-down and wake-up
 
