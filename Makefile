@@ -6,7 +6,7 @@ PDK_ROOT ?= /opt/pdk
 KIT := $(PDK_ROOT)/ihp-sg13g2
 XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
 PYTHON ?= python3
-CELLS := driver refdiv bias tgate bootsw cdac dacdrv comparator lvlshift dnshift
+CELLS := driver refdiv bias bootsw cdac dacdrv comparator lvlshift dnshift
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 JOBS ?= $(shell nproc)

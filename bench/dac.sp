@@ -4,7 +4,7 @@ DAC bit capacitances and top-plate load
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .include ../build/netlist/cdac.spice
-.include ../build/netlist/tgate.spice
+.include ../build/netlist/bootsw.spice
 .include ../build/netlist/comparator.spice
 .include ../build/netlist/bias.spice
 
@@ -34,7 +34,7 @@ xdac top bot9 bot8 bot7 bot6 bot5 bot4 bot3 bot2 bot1 bot0 dummy cdac
 
 * Load the top plate as in a conversion: switch open, comparator in reset
 vout out 0 1.25
-xsw out top vss avdd avdd vss tgate
+xsw out top vss avdd avdd vss bootsw
 vcm vcm 0 1.25
 xcmp top vcm vss decision ib_cmp avdd vss comparator
 

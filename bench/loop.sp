@@ -4,7 +4,7 @@ Driver loop gain with the DAC load
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .include ../build/netlist/driver.spice
-.include ../build/netlist/tgate.spice
+.include ../build/netlist/bootsw.spice
 .include ../build/netlist/cdac.spice
 .include ../build/netlist/dacdrv.spice
 .include ../build/netlist/lvlshift.spice
@@ -35,9 +35,14 @@ xdrv avdd vss vin vcm out ib pd driver
 * Route from the driver to the switch
 xroute out vss cparasitic C=20f
 
-* Hold the switch on and the DAC at the sampling code (bot9 low)
-xshift dvdd on on_b dvdd avdd vss lvlshift
-xsw out top on on_b avdd vss tgate
+* Feed resistor to the switch, as in the converter
+xfeed out top vss rppd w=2e-6 l=2.3e-6 b=0 m=1
+
+* Load the driver with the DAC at the sampling code (bot9 low) and the sampling switch. The
+* closed bootstrapped switch has no DC operating point, because its gate rides on a floating
+* capacitor, so the top plate is joined to the feed resistor and the switch sits open across
+* them with its parasitics. Leaving out its 120 to 320 Ohm errs low on phase margin.
+xsw top top vss avdd avdd vss bootsw
 xd9 avdd bot9 vref vss dacdrv
 xd8 vss bot8 vref vss dacdrv
 xd7 vss bot7 vref vss dacdrv

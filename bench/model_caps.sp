@@ -5,7 +5,7 @@ xcmp top vcm 0 decision ib_cmp avdd 0 comparator
 xbias avdd 0 0 ib_drv ib_cmp bias
 xref vref vcm 0 refdiv
 xdac top bot9 bot8 bot7 bot6 bot5 bot4 bot3 bot2 bot1 bot0 dummy cdac
-xsw out top 0 avdd avdd 0 tgate
+xsw out top 0 avdd avdd 0 bootsw
 
 * Supply the rails and the reference pin
 vavdd avdd 0 {vdd}

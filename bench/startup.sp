@@ -14,11 +14,12 @@ cref vref 0 100n
 vsource source 0 2.5
 xtap source tap 0 tap_divider
 
-* Controller levels through kit buffers: sampling code, switch closed, comparator idle
+* Controller levels through kit buffers: sampling code, switch open as in power-down and
+* idle, comparator idle
 vhigh high 0 {dvdd}
 vpd pd_pin 0 pwl(0 0 20u 0 20.001u {dvdd} 25u {dvdd} 25.001u 0)
 rpd pd_pin pd_in 50
-xbuf_sample sample high dvdd 0 sg13g2_buf_1
+xbuf_sample sample 0 dvdd 0 sg13g2_buf_1
 xbuf_strobe strobe 0 dvdd 0 sg13g2_buf_1
 xbuf_msb dac9 high dvdd 0 sg13g2_buf_1
 xbuf_low dac_low 0 dvdd 0 sg13g2_buf_1

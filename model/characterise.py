@@ -21,8 +21,8 @@ TAPS = [0.125 + 0.28125 * level for level in range(LEVELS)]
 
 # Hold record: the switch must have been closed this long, and the top plate is read this
 # long after it opens, once it has stopped moving
-CLOSED_MIN = 375e-9
-HOLD_DELAY = 10e-9
+CLOSED_MIN = 370e-9
+HOLD_DELAY = 25e-9
 SETTLE_SPAN = 4e-9
 SETTLE_BAND = 50e-6
 

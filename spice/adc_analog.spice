@@ -11,9 +11,14 @@ xls_pd pd pd_a pd_b dvdd avdd vss lvlshift
 * Route from the driver to the switch, an estimate until the level above is drawn
 xroute out vss cparasitic C=20f
 
+* Feed the switch through about 330 Ohm of rppd. The bootstrapped switch alone leaves the
+* sampled bandwidth of the driver's noise to its own 120 to 320 Ohm, and the driver's noise
+* on the top plate then rises from about 530 to 600 uV rms at tt.
+xfeed out feed vss rppd w=2e-6 l=2.3e-6 b=0 m=1
+
 * Sampling switch
 xls_sample sample on on_b dvdd avdd vss lvlshift
-xsw out top on on_b avdd vss tgate
+xsw feed top on on_b avdd vss bootsw
 
 * Capacitor DAC and its drivers
 xdac top bot9 bot8 bot7 bot6 bot5 bot4 bot3 bot2 bot1 bot0 dummy cdac

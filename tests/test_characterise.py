@@ -22,7 +22,7 @@ CASES = HERE / "cases"
 BOLTZMANN = 1.380649e-23
 
 
-def hold_record(held, tracked, closed=380e-9, period=400e-9, inverted=False, drift=0.0):
+def hold_record(held, tracked, closed=375e-9, period=500e-9, inverted=False, drift=0.0):
     """Switch drive and top plate: tracked[k] while closed, held[k] from 1 ns after the opening on."""
     time = np.arange(0, len(held) * period, 0.25e-9)
     phase = time % period
@@ -96,7 +96,7 @@ class HoldInstants(unittest.TestCase):
         instants = characterise.hold_instants(record)
         found = characterise.held(record, "top", instants)
         np.testing.assert_allclose(found, self.held, atol=1e-9)
-        np.testing.assert_allclose(instants, 380e-9 + characterise.HOLD_DELAY + 400e-9 * np.arange(9), atol=0.5e-9)
+        np.testing.assert_allclose(instants, 375e-9 + characterise.HOLD_DELAY + 500e-9 * np.arange(9), atol=0.5e-9)
 
     def test_does_not_read_before_the_opening(self):
         record = hold_record(self.held, self.tracked)
