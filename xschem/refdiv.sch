@@ -8,11 +8,12 @@ T {Reference divider} -300 -300 0 0 0.5 0.5 {}
 C {devices/iopin.sym} -300 -200 0 0 {name=p1 lab=vref}
 C {devices/opin.sym} -300 -170 0 0 {name=p2 lab=vcm}
 C {devices/iopin.sym} -300 -140 0 0 {name=p3 lab=vss}
-C {sg13g2_pr/rppd.sym} 0 -100 0 0 {name=R1 w=0.5e-6 l=96e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 -100 0 0 {name=R1 w=0.5e-6 l=48e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 -130 0 0 {name=l1 lab=vref}
 C {devices/lab_pin.sym} 0 -70 0 0 {name=l2 lab=vcm}
-T {equal halves, 50 kOhm each: 25 uA from vref} 30 -110 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 100 0 0 {name=R2 w=0.5e-6 l=96e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {equal halves, 25 kOhm each: 50 uA from vref, so vcm recovers} 30 -110 0 0 0.2 0.2 {}
+T {from the driver's slew in 150 ns, not 300 ns} 30 -90 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 100 0 0 {name=R2 w=0.5e-6 l=48e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 70 0 0 {name=l3 lab=vcm}
 C {devices/lab_pin.sym} 0 130 0 0 {name=l4 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 300 0 0 0 {name=C1 model=cap_cmim w=40.0e-6 l=40.0e-6 m=1 spiceprefix=X}
