@@ -13,11 +13,6 @@ import records  # noqa: E402
 CELL = "bootsw"
 PAIRS = (("g", "d"), ("g", "s"), ("d", "s"))
 
-# A device counts as stressed by a voltage that it holds for at least this long. Coupling at
-# the control edges moves nodes held at a rail 20 to 30 mV past it for a fraction of this.
-HOLD = 1e-9
-GRID = 20e-12
-
 # The gate drive is read from this long after each closing to just before the opening
 SETTLED = 100e-9
 BEFORE_OPENING = 5e-9
@@ -82,47 +77,18 @@ def node_voltages(record, ports, devices, instance_name, connections):
 
 
 def overstress(waves, devices):
-    """Largest voltage between two of gate, drain and source of any device, with where it was."""
-    worst = (-1.0, None, None, 0)
+    """Largest voltage between two of gate, drain and source of each device, with its pair and sample."""
+    found = []
     for name, drain, gate, source in devices:
         terminals = {"d": waves[drain], "g": waves[gate], "s": waves[source]}
+        worst = (-1.0, None, 0)
         for first, second in PAIRS:
             difference = np.abs(terminals[first] - terminals[second])
             index = int(np.argmax(difference))
             if difference[index] > worst[0]:
-                worst = (float(difference[index]), name, first + second, index)
-    return worst
-
-
-def held(time, values, span=HOLD, step=GRID):
-    """Largest level that the waveform stays at or above for a whole span."""
-    if time[-1] - time[0] < span:
-        raise records.RecordError("the record is shorter than %.1f ns" % (span * 1e9))
-    grid = np.arange(time[0], time[-1], step)
-    level = np.interp(grid, time, values)
-    width = int(round(span / step)) + 1
-    reach = 1
-    while 2 * reach <= width:
-        level = np.minimum(level[:-reach], level[reach:])
-        reach *= 2
-    if reach < width:
-        level = np.minimum(level[:-(width - reach)], level[width - reach:])
-    return float(level.max())
-
-
-def held_overstress(waves, devices, floor):
-    """Largest voltage held between two terminals of any device, over pairs that reach floor."""
-    worst = (0.0, None, None)
-    for name, drain, gate, source in devices:
-        terminals = {"d": waves[drain], "g": waves[gate], "s": waves[source]}
-        for first, second in PAIRS:
-            difference = np.abs(terminals[first] - terminals[second])
-            if difference.max() < floor:
-                continue
-            value = held(waves["time"], difference)
-            if value > worst[0]:
-                worst = (value, name, first + second)
-    return worst
+                worst = (float(difference[index]), first + second, index)
+        found.append((worst[0], name, worst[1], worst[2]))
+    return sorted(found, reverse=True)
 
 
 def phases(time, sample):
@@ -233,13 +199,15 @@ def main():
     avdd = float(np.max(records.column(record, "avdd")))
     a, b = records.column(record, outside[a_port]), records.column(record, outside[b_port])
 
-    # Overstress over the whole record, at any instant and held for 1 ns
-    peak, device, pair, index = overstress(waves, devices)
-    print(f"largest voltage {peak:.3f} V on {device} ({pair}) at {time[index] * 1e6:.4f} us")
-    lasting, device, pair = held_overstress(waves, devices, 0.9 * avdd)
-    if device is None:
+    # Overstress over the whole record, at any instant
+    stresses = overstress(waves, devices)
+    for value, device, pair, index in stresses:
+        if value > avdd:
+            print(f"{device} ({pair}) exceeds avdd by {(value - avdd) * 1e3:.1f} mV at {time[index] * 1e6:.4f} us")
+    peak, device, pair, index = stresses[0]
+    if peak < 0.9 * avdd:
         raise records.RecordError("no device reaches 90% of avdd, so the supply or the record is wrong")
-    print(f"largest voltage held for {HOLD * 1e9:.0f} ns {lasting:.3f} V on {device} ({pair})")
+    print(f"largest voltage {peak:.4f} V on {device} ({pair}) at {time[index] * 1e6:.4f} us")
 
     # Gate drive of the closed switch; a switch of another kind named on the command line
     # (the transmission gate, for comparison) has no single gate to read
@@ -258,8 +226,7 @@ def main():
     # Supply current of the switch
     current = supply_current(time, records.column(record, "i(vswitch)"), pairs)
 
-    print(f"switch_overstress = {lasting / avdd:.2f}")
-    print(f"switch_overstress_peak = {peak / avdd:.3f}")
+    print(f"switch_overstress = {peak / avdd:.3f}")
     print(f"switch_ron_ohm = {values.max():.1f}")
     print(f"switch_ron_spread_pct = {spread(levels, values):.2f}")
     if vgs is not None:

@@ -70,6 +70,11 @@ def write_case(directory, ron=(150, 175, 200, 225, 260), levels=LEVELS, sign=1.0
     (directory / "run.sp").write_text(DECK)
 
 
+def run_case(directory, **options):
+    write_case(directory, **options)
+    return run(directory)
+
+
 def run(directory, *arguments):
     print(f"  case: {directory.name}")
     environment = dict(os.environ, SIGNOFF_DIR=str(directory))
@@ -84,8 +89,7 @@ class SwitchPost(unittest.TestCase):
         shutil.rmtree(self.directory)
 
     def measure(self, **options):
-        write_case(self.directory, **options)
-        done = run(self.directory)
+        done = run_case(self.directory, **options)
         self.assertEqual(done.returncode, 0, done.stderr)
         return figures(done.stdout)
 
@@ -96,19 +100,21 @@ class SwitchPost(unittest.TestCase):
         self.assertAlmostEqual(found["switch_vgs_ratio"], 0.9, delta=0.002)
         self.assertAlmostEqual(found["switch_current_ua"], 2.0, delta=0.01)
 
-    def test_overstress_held_and_peak(self):
-        # The 0.2 ns spike sets the peak only; the 5 ns plateau sets the held figure
+    def test_overstress_at_any_instant(self):
+        # The 0.2 ns spike counts as fully as the 5 ns plateau, whichever is larger
         found = self.measure()
-        self.assertAlmostEqual(found["switch_overstress_peak"], 1.2, delta=0.002)
-        self.assertAlmostEqual(found["switch_overstress"], 1.1, delta=0.005)
+        self.assertAlmostEqual(found["switch_overstress"], 1.2, delta=0.0005)
         found = self.measure(spike=1.05, plateau=1.3)
-        self.assertAlmostEqual(found["switch_overstress_peak"], 1.3, delta=0.002)
-        self.assertAlmostEqual(found["switch_overstress"], 1.3, delta=0.005)
+        self.assertAlmostEqual(found["switch_overstress"], 1.3, delta=0.0005)
 
-    def test_short_spike_alone_is_not_held(self):
+    def test_short_spike_alone_sets_the_figure(self):
         found = self.measure(spike=1.4, plateau=0.5)
-        self.assertAlmostEqual(found["switch_overstress_peak"], 1.4, delta=0.002)
-        self.assertLess(found["switch_overstress"], 1.0)
+        self.assertAlmostEqual(found["switch_overstress"], 1.4, delta=0.0005)
+
+    def test_overstress_to_three_decimals(self):
+        done = run_case(self.directory, spike=1.0042, plateau=0.5)
+        self.assertEqual(done.returncode, 0, done.stderr)
+        self.assertIn("switch_overstress = 1.004\n", done.stdout)
 
     def test_levels_in_either_order(self):
         first = self.measure()
