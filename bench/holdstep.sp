@@ -57,15 +57,15 @@ xd2 0 bot2 vref 0 dacdrv
 xd1 0 bot1 vref 0 dacdrv
 xd0 0 bot0 vref 0 dacdrv
 xdd 0 dummy vref 0 dacdrv
-* Reach the array through a 0 V source. With the array's 1025 capacitors straight on the held
-* node, the solver drifted the held plate by about 0.5 uV/ns in proportion to its level, while
-* the currents into the node stay at picoamperes.
-vtop top top_array 0
-xdac top_array bot9 bot8 bot7 bot6 bot5 bot4 bot3 bot2 bot1 bot0 dummy cdac
+xdac top bot9 bot8 bot7 bot6 bot5 bot4 bot3 bot2 bot1 bot0 dummy cdac
 xcmp top vcm 0 decision ib_cmp avdd 0 comparator
 .ic v(xcmp.q)=0
 
-.options method=gear reltol=1e-4
+* Lower gmin from 1e-12 to 1e-15 S. ngspice puts gmin from every node to ground, and the array
+* holds 1025 of them at the held level (each capacitor's inner node), a 1 nS leak that drooped
+* the held plate by 0.12 LSB at tt in proportion to its level. The switch itself leaks 0.6 pA at
+* ss_hot (2e-5 LSB over the ten bit cycles).
+.options method=gear reltol=1e-4 gmin=1e-15
 .control
 set num_threads=1
 set wr_singlescale

@@ -83,11 +83,11 @@ set wr_singlescale
 set wr_vecnames
 save v(avdd) v(avdd_switch) v(on) v(on_b) v(out) v(top) i(vswitch) @itest[current]
 + v(xsw.gate) v(xsw.boost) v(xsw.bottom) v(xsw.carry) v(xsw.under) v(xsw.mid) v(xsw.link)
-+ v(xsw.slow) v(xsw.early) v(xsw.release) v(xsw.late) v(xsw.track) v(xsw.track_b)
++ v(xsw.slow) v(xsw.early) v(xsw.late)
 tran 0.5n 15u 0 1n
 rusage time
 wrdata switch.txt v(avdd) v(avdd_switch) v(on) v(on_b) v(out) v(top) i(vswitch) @itest[current]
 + v(xsw.gate) v(xsw.boost) v(xsw.bottom) v(xsw.carry) v(xsw.under) v(xsw.mid) v(xsw.link)
-+ v(xsw.slow) v(xsw.early) v(xsw.release) v(xsw.late) v(xsw.track) v(xsw.track_b)
++ v(xsw.slow) v(xsw.early) v(xsw.late)
 .endc
 .end

@@ -16,13 +16,18 @@ C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 lab=a}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=gate}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l3 lab=b}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-T {Ron 320 Ohm at ss_hot, a = 2.4 V, Vgs 0.9 avdd;} 60 -20 0 0 0.2 0.2 {}
+T {Ron 345 Ohm at ss_hot, a = 2.4 V, Vgs 0.88 avdd;} 60 -20 0 0 0.2 0.2 {}
 T {minimum L keeps the channel charge small} 60 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 150 0 0 {name=CBOOST model=cap_cmim w=25e-6 l=25e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 120 0 0 {name=l5 lab=boost}
 C {devices/lab_pin.sym} 0 180 0 0 {name=l6 lab=bottom}
-T {0.94 pF, about 15 times the switch gate and the} 60 130 0 0 0.2 0.2 {}
-T {boosted node, so Vgs stays near 0.93 avdd} 60 150 0 0 0.2 0.2 {}
+T {0.94 pF, about 7 times CSHARE and the switch gate} 60 130 0 0 0.2 0.2 {}
+T {together, so Vgs stays near 0.89 avdd} 60 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 225 0 0 {name=CSHARE model=cap_cmim w=9e-6 l=9e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 195 0 0 {name=l129 lab=gate}
+C {devices/lab_pin.sym} 0 255 0 0 {name=l130 lab=bottom}
+T {0.12 pF, empty while open: takes a share of the boost,} 60 205 0 0 0.2 0.2 {}
+T {so edge kicks on gate to bottom stay under avdd} 60 225 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 300 0 0 {name=MCHARGE l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 270 0 0 {name=l7 lab=avdd}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l8 lab=gate}
@@ -37,49 +42,43 @@ C {devices/lab_pin.sym} 20 480 0 0 {name=l13 lab=gate}
 C {devices/lab_pin.sym} 20 450 0 0 {name=l14 lab=boost}
 T {charges the switch gate in about a nanosecond; small,} 60 430 0 0 0.2 0.2 {}
 T {so raising carry at opening kicks the gate little} 60 450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 600 0 0 {name=MLIFT l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 600 0 0 {name=MLIFT l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 570 0 0 {name=l15 lab=avdd}
 C {devices/lab_pin.sym} -20 600 0 0 {name=l16 lab=slow}
 C {devices/lab_pin.sym} 20 630 0 0 {name=l17 lab=carry}
 C {devices/lab_pin.sym} 20 600 0 0 {name=l18 lab=avdd}
-T {raises carry at opening, after the bottom} 60 580 0 0 0.2 0.2 {}
-T {plate is held} 60 600 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 750 0 0 {name=MDROP l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 20 720 0 0 {name=l19 lab=carry}
-C {devices/lab_pin.sym} -20 750 0 0 {name=l20 lab=slow}
-C {devices/lab_pin.sym} 20 780 0 0 {name=l21 lab=bottom}
-C {devices/lab_pin.sym} 20 750 0 0 {name=l22 lab=vss}
-T {ties carry to the bottom plate while closed, and} 60 730 0 0 0.2 0.2 {}
-T {lets go only as MLIFT takes over at opening} 60 750 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 900 0 0 {name=MFOLLOW l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {raises carry to avdd at opening as slow falls;} 60 580 0 0 0.2 0.2 {}
+T {2 um wins over MFOLLOW until early has risen} 60 600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 900 0 0 {name=MFOLLOW l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 870 0 0 {name=l23 lab=bottom}
 C {devices/lab_pin.sym} -20 900 0 0 {name=l24 lab=early}
 C {devices/lab_pin.sym} 20 930 0 0 {name=l25 lab=carry}
 C {devices/lab_pin.sym} 20 900 0 0 {name=l26 lab=avdd}
-T {passes the upper levels that MDROP cannot} 60 880 0 0 0.2 0.2 {}
+T {ties carry to the bottom plate while closed, so} 60 880 0 0 0.2 0.2 {}
+T {MCARRY stays on; 1 um softens it against MLIFT} 60 900 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1050 0 0 {name=CCARRY model=cap_cmim w=3e-6 l=3e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 1020 0 0 {name=l27 lab=carry}
 C {devices/lab_pin.sym} 0 1080 0 0 {name=l28 lab=vss}
 T {steadies carry while it changes hands} 60 1030 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 900 0 0 0 {name=MTRACKN l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 -30 0 0 {name=l29 lab=a}
-C {devices/lab_pin.sym} 880 0 0 0 {name=l30 lab=track}
+C {devices/lab_pin.sym} 880 0 0 0 {name=l30 lab=slow}
 C {devices/lab_pin.sym} 920 30 0 0 {name=l31 lab=mid}
 C {devices/lab_pin.sym} 920 0 0 0 {name=l32 lab=vss}
-T {connect the bottom plate to a only once it is released} 960 -20 0 0 0.2 0.2 {}
+T {join a to the bottom plate only once slow has risen and} 960 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 150 0 0 {name=MTRACKP l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 120 0 0 {name=l33 lab=a}
-C {devices/lab_pin.sym} 880 150 0 0 {name=l34 lab=track_b}
+C {devices/lab_pin.sym} 880 150 0 0 {name=l34 lab=early}
 C {devices/lab_pin.sym} 920 180 0 0 {name=l35 lab=mid}
 C {devices/lab_pin.sym} 920 150 0 0 {name=l36 lab=avdd}
-T {at closing, and cut it first at opening} 960 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 300 0 0 {name=MBRIDGE l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {early has fallen, and cut it first at opening} 960 130 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 300 0 0 {name=MBRIDGE l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 920 270 0 0 {name=l37 lab=mid}
 C {devices/lab_pin.sym} 880 300 0 0 {name=l38 lab=boost}
 C {devices/lab_pin.sym} 920 330 0 0 {name=l39 lab=bottom}
 C {devices/lab_pin.sym} 920 300 0 0 {name=l40 lab=vss}
-T {slow path, 10 to 30 ns with CBOTTOM, so the gate never} 960 280 0 0 0.2 0.2 {}
-T {runs ahead of a lagging top plate at the first closing} 960 300 0 0 0.2 0.2 {}
+T {on from the boost node; slow paces the plate's rise (20 ns),} 960 280 0 0 0.2 0.2 {}
+T {so the gate never runs ahead of a lagging top plate} 960 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 900 450 0 0 {name=CBOTTOM model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 900 420 0 0 {name=l41 lab=bottom}
 C {devices/lab_pin.sym} 900 480 0 0 {name=l42 lab=vss}
@@ -106,13 +105,6 @@ C {devices/lab_pin.sym} 920 930 0 0 {name=l53 lab=under}
 C {devices/lab_pin.sym} 920 900 0 0 {name=l54 lab=vss}
 T {gate discharge cascode; the node under it} 960 880 0 0 0.2 0.2 {}
 T {is held at avdd while closed} 960 900 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 1050 0 0 {name=MBLEED l=4u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 920 1020 0 0 {name=l55 lab=under}
-C {devices/lab_pin.sym} 880 1050 0 0 {name=l56 lab=release}
-C {devices/lab_pin.sym} 920 1080 0 0 {name=l57 lab=bottom}
-C {devices/lab_pin.sym} 920 1050 0 0 {name=l58 lab=vss}
-T {slow discharge at the bottom of the range, matched} 960 1030 0 0 0.2 0.2 {}
-T {to MFALL, so the hold step bends little} 960 1050 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1800 0 0 0 {name=MOPEN l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1820 -30 0 0 {name=l59 lab=under}
 C {devices/lab_pin.sym} 1780 0 0 0 {name=l60 lab=early}
@@ -125,7 +117,7 @@ C {devices/lab_pin.sym} 1780 150 0 0 {name=l64 lab=late}
 C {devices/lab_pin.sym} 1820 180 0 0 {name=l65 lab=bottom}
 C {devices/lab_pin.sym} 1820 150 0 0 {name=l66 lab=vss}
 T {once late has risen, against the driver's slew} 1860 130 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1800 300 0 0 {name=MTIE l=4u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 300 0 0 {name=MTIE l=2u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1820 270 0 0 {name=l67 lab=link}
 C {devices/lab_pin.sym} 1780 300 0 0 {name=l68 lab=avdd}
 C {devices/lab_pin.sym} 1820 330 0 0 {name=l69 lab=bottom}
@@ -137,75 +129,43 @@ C {devices/lab_pin.sym} 1780 450 0 0 {name=l72 lab=early}
 C {devices/lab_pin.sym} 1820 480 0 0 {name=l73 lab=under}
 C {devices/lab_pin.sym} 1820 450 0 0 {name=l74 lab=avdd}
 T {hold the node under the cascode at avdd while} 1860 430 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1800 600 0 0 {name=MKEEP l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 600 0 0 {name=MBLEED l=40u w=1.2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1820 570 0 0 {name=l75 lab=avdd}
-C {devices/lab_pin.sym} 1780 600 0 0 {name=l76 lab=release}
+C {devices/lab_pin.sym} 1780 600 0 0 {name=l76 lab=under}
 C {devices/lab_pin.sym} 1820 630 0 0 {name=l77 lab=under}
 C {devices/lab_pin.sym} 1820 600 0 0 {name=l78 lab=avdd}
-T {closed; one turns on before MBLEED turns off, so it never floats} 1860 580 0 0 0.2 0.2 {}
+T {closed; this long diode, tens of nA, keeps it from} 1860 580 0 0 0.2 0.2 {}
+T {floating between MHOLD and MOPEN at the edges} 1860 600 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1800 750 0 0 {name=CUNDER model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1800 720 0 0 {name=l79 lab=under}
 C {devices/lab_pin.sym} 1800 780 0 0 {name=l80 lab=vss}
 T {steadies the node under the cascode} 1860 730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1800 900 0 0 {name=MTRACKUP l=1u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1820 870 0 0 {name=l81 lab=avdd}
-C {devices/lab_pin.sym} 1780 900 0 0 {name=l82 lab=late}
-C {devices/lab_pin.sym} 1820 930 0 0 {name=l83 lab=track}
-C {devices/lab_pin.sym} 1820 900 0 0 {name=l84 lab=avdd}
-T {track is high only when early and late are both low;} 1860 880 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1800 1050 0 0 {name=MTRACKE l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1820 1020 0 0 {name=l85 lab=track}
-C {devices/lab_pin.sym} 1780 1050 0 0 {name=l86 lab=early}
-C {devices/lab_pin.sym} 1820 1080 0 0 {name=l87 lab=vss}
-C {devices/lab_pin.sym} 1820 1050 0 0 {name=l88 lab=vss}
-T {the weak pull-up loses to early at opening, so the} 1860 1030 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1800 1200 0 0 {name=MTRACKL l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1820 1170 0 0 {name=l89 lab=track}
-C {devices/lab_pin.sym} 1780 1200 0 0 {name=l90 lab=late}
-C {devices/lab_pin.sym} 1820 1230 0 0 {name=l91 lab=vss}
-C {devices/lab_pin.sym} 1820 1200 0 0 {name=l92 lab=vss}
-T {connection is cut as soon as sample_b rises} 1860 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1800 1350 0 0 {name=CTRACK model=cap_cmim w=3e-6 l=3e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1800 1320 0 0 {name=l93 lab=track}
-C {devices/lab_pin.sym} 1800 1380 0 0 {name=l94 lab=vss}
-T {steadies track} 1860 1330 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1800 1500 0 0 {name=MTRACKBP l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 1820 1470 0 0 {name=l95 lab=avdd}
-C {devices/lab_pin.sym} 1780 1500 0 0 {name=l96 lab=track}
-C {devices/lab_pin.sym} 1820 1530 0 0 {name=l97 lab=track_b}
-C {devices/lab_pin.sym} 1820 1500 0 0 {name=l98 lab=avdd}
-T {track inverted, for MTRACKP} 1860 1480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1800 1650 0 0 {name=MTRACKBN l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 1820 1620 0 0 {name=l99 lab=track_b}
-C {devices/lab_pin.sym} 1780 1650 0 0 {name=l100 lab=track}
-C {devices/lab_pin.sym} 1820 1680 0 0 {name=l101 lab=vss}
-C {devices/lab_pin.sym} 1820 1650 0 0 {name=l102 lab=vss}
-C {sg13g2_pr/rppd.sym} 2700 0 0 0 {name=RSLOW w=0.5e-6 l=300e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2700 -150 0 0 {name=MQUICK l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 2720 -180 0 0 {name=l131 lab=slow}
+C {devices/lab_pin.sym} 2680 -150 0 0 {name=l132 lab=slow}
+C {devices/lab_pin.sym} 2720 -120 0 0 {name=l133 lab=sample}
+C {devices/lab_pin.sym} 2720 -150 0 0 {name=l134 lab=vss}
+T {diode: slow falls at once with sample, rises only} 2760 -170 0 0 0.2 0.2 {}
+T {through RSLOW} 2760 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2700 0 0 0 {name=RSLOW w=0.5e-6 l=80e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2700 -30 0 0 {name=l103 lab=sample}
 C {devices/lab_pin.sym} 2700 30 0 0 {name=l104 lab=slow}
-T {160 kOhm with CSLOW: carry rises over about 5 ns} 2760 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2700 150 0 0 {name=CSLOW model=cap_cmim w=4e-6 l=4e-6 m=1 spiceprefix=X}
+T {43 kOhm with CSLOW (0.49 pF): slow rises over about 20 ns} 2760 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2700 150 0 0 {name=CSLOW model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2700 120 0 0 {name=l105 lab=slow}
 C {devices/lab_pin.sym} 2700 180 0 0 {name=l106 lab=vss}
-C {sg13g2_pr/rppd.sym} 2700 300 0 0 {name=REARLY w=0.5e-6 l=20e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2700 300 0 0 {name=REARLY w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2700 270 0 0 {name=l107 lab=sample_b}
 C {devices/lab_pin.sym} 2700 330 0 0 {name=l108 lab=early}
-T {10 kOhm with CEARLY: takes the level shifter's ringing off} 2760 280 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2700 450 0 0 {name=CEARLY model=cap_cmim w=3e-6 l=3e-6 m=1 spiceprefix=X}
+T {21 kOhm with CEARLY (0.39 pF): early follows sample_b in 8 ns} 2760 280 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2700 450 0 0 {name=CEARLY model=cap_cmim w=16e-6 l=16e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2700 420 0 0 {name=l109 lab=early}
 C {devices/lab_pin.sym} 2700 480 0 0 {name=l110 lab=vss}
-C {sg13g2_pr/rppd.sym} 2700 600 0 0 {name=RRELEASE w=0.5e-6 l=40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 2700 570 0 0 {name=l111 lab=sample_b}
-C {devices/lab_pin.sym} 2700 630 0 0 {name=l112 lab=release}
-T {20 kOhm with CRELEASE: a little after early} 2760 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2700 750 0 0 {name=CRELEASE model=cap_cmim w=3e-6 l=3e-6 m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 2700 720 0 0 {name=l113 lab=release}
-C {devices/lab_pin.sym} 2700 780 0 0 {name=l114 lab=vss}
 C {sg13g2_pr/rppd.sym} 2700 900 0 0 {name=RLATE w=0.5e-6 l=76e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2700 870 0 0 {name=l115 lab=sample_b}
 C {devices/lab_pin.sym} 2700 930 0 0 {name=l116 lab=late}
-T {40 kOhm with CLATE: about 25 ns, after the charge sharing} 2760 880 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2700 1050 0 0 {name=CLATE model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+T {40 kOhm with CLATE (0.73 pF): about 30 ns, after the charge sharing} 2760 880 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2700 1050 0 0 {name=CLATE model=cap_cmim w=22e-6 l=22e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2700 1020 0 0 {name=l117 lab=late}
 C {devices/lab_pin.sym} 2700 1080 0 0 {name=l118 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 2700 1200 0 0 {name=C1 model=cparasitic C=10f spiceprefix=X}

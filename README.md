@@ -9,17 +9,17 @@ controller on sg13g2_stdcell runs one conversion in 16 cycles of the 16 MHz cloc
 blocks run from avdd (2.7 to 3.6 V) on sg13_hv devices, and the logic from dvdd (1.2 V).
 
 ```
- tap --10k--+                                        vref
-            | vin                                    |
-          [driver]--out--[tgate]--top--+--[cdac 512..1 + dummy]--bot[9:0]--[dacdrv x11]--+
- vref--[refdiv]--vcm-------------------|-------------------------------------------+    |
-                                       +--inp [comparator]--[dnshift]--cmp--+      |    |
-                        vcm -------------- inm     ^ strobe                  |      |    |
- [bias] --> driver, comparator                     |                         v      |    |
-   ^ pd              [lvlshift x13] <-- sample, strobe, dac[9:0], pd --- [sar_ctrl] |    |
-                                                                            |  ^    |    |
-                     clk rst_n start pd test_mode test_code[9:0] ---------->+  |    |    |
-                     code[9:0] done cmp_raw <-------------------------------+  |    |    |
+ tap --10k--+                                               vref
+            | vin                                           |
+          [driver]--out--330R--[bootsw]--top--+--[cdac 512..1 + dummy]--bot[9:0]--[dacdrv x11]--+
+ vref--[refdiv]--vcm--------------------------|-------------------------------------------+    |
+                                              +--inp [comparator]--[dnshift]--cmp--+      |    |
+                        vcm --------------------- inm     ^ strobe                  |      |    |
+ [bias] --> driver, comparator                            |                         v      |    |
+   ^ pd              [lvlshift x13] <-- sample, strobe, dac[9:0], pd -------- [sar_ctrl]   |    |
+                                                                                |  ^      |    |
+                     clk rst_n start pd test_mode test_code[9:0] -------------->+  |      |    |
+                     code[9:0] done cmp_raw <-----------------------------------+  |      |    |
 ```
 
 ## Results

@@ -98,6 +98,60 @@ The convert bench at ff_cold gave 2.0 LSB with the dummies against 1.14 LSB with
 dummies were removed. A small-signal sweep of the top plate's capacitance with the switch open
 shows the remaining bend from the parasitic capacitance alone at 0.21 LSB at ff_cold.
 
+The notes below concern the bootstrapped switch (xschem/bootsw.sch) that replaced the
+transmission gate. Its runs are `signoff sim signoff/adc.toml switch` and `holdstep`, with the
+driver extracted and the other blocks as schematics.
+
+**Cascode overstressed at opening.** Holding the node under the gate-discharge cascode at avdd
+protects the cascode while the switch is closed, but at opening with a = 2.375 V and avdd
+2.7 V the cascode still saw about 3 V the moment its source was released. The discharge path
+now returns to the boost capacitor's bottom plate, so the cascode conducts only once the plate
+has pulled the gate down.
+
+**First closing after an idle overstressed the switch.** With the bottom plate tracking a
+quickly, the gate ran ahead of a top plate still at 0 V, and the switch saw 3.68 V from gate
+to top plate at tt. The bottom plate is now released late and rises through a slow path with
+0.49 pF on it.
+
+**Hold step bent by the bottom plate's connection to a.** A single device from the bottom plate
+to a stayed on while the plate fell at opening, pulled the driver and the top plate, and bent
+the hold step by about 1 LSB at mid-range. The plate is now cut from a by a pass gate before it
+falls.
+
+**Gate kicked up at opening at low levels.** Raising the gate of the PMOS that carries the
+boost to the switch gate lifted the switch gate by up to 0.15 V while its discharge was still
+slow. A 2 um device and a slower rise of its gate (160 kOhm, about 5 ns) stopped it.
+
+**Floating internal nodes past the rails.** The midpoint of the series discharge fell to
+-0.34 V, and the node under the cascode floated between its holders. One holder now stays on
+through each edge, and a weak tie holds the midpoint.
+
+**Held plate drifting in the hold-step deck.** With the array's 1025 capacitors straight on
+the held node, the held top plate drooped by about 0.5 uV/ns in proportion to its level
+(0.12 LSB over 625 ns at tt) with either switch, while the device currents into the node stay
+at picoamperes. abstol=1e-15 left it unchanged, and KLU cut it to 0.023 LSB. The cause is
+ngspice's gmin, a conductance from every node to ground: the array's 1025 inner nodes sit at
+the held level, a leak of about 1 nS. The deck now sets gmin=1e-15, and the droop at tt fell
+to 0.0036 LSB. A 0 V source between switch and array, an interim cure, is gone.
+
+**Edges past avdd after the redesign.** The first bootstrapped switch held every device within
+avdd statically, but at its edges many devices saw 1 to 30 mV more: the largest instantaneous
+figure was 1.009 avdd at every corner (the node under the cascode against its holder, and the
+cascode at the first closing after an idle). Fourteen variants of device sizes and delays
+(switch bench at tt, some at ss_hot and ff_cold) gave 1.001 to 1.127. The timing was then
+rebuilt: slow falls at once through a diode and rises through 43 kOhm and 0.49 pF; the pass
+gate from a to the bottom plate takes slow and early instead of a separate inverter; the
+holder of the node under the cascode is a long PMOS diode; and a 0.12 pF capacitor from gate
+to bottom plate takes a share of the boost, so the switch runs at 0.88 to 0.90 avdd instead of
+0.91 to 0.95. That gave 1.000 at four corners and 1.001 at ff_hot; with the weak tie's gate
+on the switch gate, 1.006 at ff_cold; with that gate on avdd, 1.000 at all five corners
+(largest excess 0.9 mV, XMLIFT at tt). A smaller share capacitor (8 um) gave 1.023, and
+tying the pass gate's NMOS to the node under the cascode gave 1.000 but bent the hold step by
+5 to 10 LSB. The hold step of the chosen design bends by 0.24 to 0.28 LSB.
+
+**Operating point of the hold-step deck at ss_cold.** With avdd already up at time 0 the
+operating point did not converge at ss_cold. avdd now ramps in 100 ns from 0.
+
 ## Comparator
 
 **Time step too small at ss_hot.** The regenerating latch stopped the transient with
@@ -222,10 +276,90 @@ no code moved. A convert run at ss_hot then took 4.3 CPU-minutes instead of 14.2
 same ten codes as before (`signoff sim signoff/adc.toml convert --corner ss_hot`). The
 convert, testmode, range and supply decks now use these settings.
 
+**Operating point lost on mismatch samples.** One mismatch sample of the convert deck at
+ff_cold stopped at its operating point with a singular matrix after gmin and source stepping
+failed (`signoff sim signoff/adc.toml convert --corner ff_cold --samples 2 --seed 101`).
+ngspice named the down-shifter's inner node, but the down-shifter alone sweeps from 0 to 3.6 V
+at ff_cold without trouble. A 1 GOhm resistor from the top plate to ground let the operating
+point converge, while one on the inner node did not. The sampling switch is open at the
+operating point, so the top plate and the inner nodes of its unit capacitors have no DC path,
+and the comparator's output latch started at its metastable point. The convert, range,
+testmode, supply and idle decks now start both at 0 V. In operating points alone, 6 of 28
+samples failed without these initial conditions and none with them. With the transmission
+gate, `signoff sim signoff/adc.toml convert --corner ff_cold --samples 4 --seed 101` then
+converted every sample, with INL of 1.43, 1.43, 1.86 and 1.29 LSB.
+
+**Supply figure moved between runs.** Two CI runs of the same commit gave supply figures that
+differed in the fourth digit. The finger merge of the extracted driver broke ties in a
+device's orientation through the order of a Python set, which changes from one process to the
+next, so each build gave the driver other drain and source areas. The replayed comparator
+record moved by picoseconds, and on some records the controller deck stopped with trap at a
+clock edge and was run again with gear, whose current is 1.2% lower. The merge now keeps the
+first finger's orientation on a tie. The controller deck runs once, with gear and KLU at
+reltol 1e-4, steps of at most 5 ns and cshunt=1e-17. It ran through on the record and on four
+copies with edges moved by up to 0.3 ns, and two runs at tt gave 0.5709 mA, equal in every
+digit.
+
+**Driver noise on the top plate rose with the bootstrapped switch.** The transmission gate's
+250 to 450 Ohm at tt limited the bandwidth in which the driver's noise reaches the top plate.
+With the bootstrapped switch's 140 to 170 Ohm the driver's noise on the top plate, estimated
+from .noise, rose from 529 to 603 uV rms at tt with the top plate joined straight to the
+driver, because most of it lies between 10 and 100 MHz where the loop peaks. The driver now
+feeds the switch through 332 Ohm of rppd, which gave 537 uV and raised the phase margin at tt
+from 59.1 to 61.8 degrees (`signoff sim signoff/adc.toml model loop --corner tt`).
+
+**Hold table read with the switch closed at power-up.** The model's hold deck first held the
+switch closed from time 0, so the bootstrapped switch's boost capacitor had never charged for
+the first level, which was held 1 LSB off the others and pulled the model's SNDR to 55.3 dB at
+tt. The deck now starts with the switch open and closes it for 375 ns in every 500 ns; the
+hold table then bends by 0.29 LSB and the SNDR was 58.05 dB.
+
+**vcm kicked by the driver's full-scale slew.** After a long idle with the top plate at 0 V,
+the first conversion of a 0.125 V tap gave code 39 against 40 for the conversion after it
+(idle bench, tt). The driver output was still 0.5 mV high at the end of sampling, because vcm,
+the driver's reference input, was 0.24 mV high: the slew had kicked it through the driver's
+input pair, and the reference divider's 25 kOhm with 12 pF let it recover with a 300 ns time
+constant. The convert bench's first conversion is of the same kind, and its INL at tt was
+1.43 LSB. The divider's halves are now 25 kOhm instead of 50 kOhm (50 uA from vref), and the
+idle bench gave 0 LSB and the convert bench 0.86 LSB at tt.
+
+**Top plate below vss at the first trial (open).** At a tap of 2.375 V the first trial drops
+bit 9 and sets bit 8. The set bit's bottom plate falls before the dropped bit's rises, because
+the level shifter's rising output is faster than its falling one, so the top plate dips to
+-0.58 V for about 1.2 ns at tt. The open switch and its junctions then conduct, and the plate
+gains about 1.3 mV (0.55 LSB) at tt and 1.8 mV at ff_cold. The conversion rows hold with it,
+and the fix, a bottom-plate driver whose pull-down starts a few nanoseconds late, waits for
+the next change of the DAC drivers.
+
 ## Model
 
 **Driver noise read before the switch.** The first characterisation integrated the driver's
 noise at its output, where the switch and the array do not yet filter it, and gave 573 uV at
 tt. The noise is now read on the top plate, where it is sampled, which gave 529 uV. The top
-plate's noise holds the switch's own kT/C, which the model adds once more (25 to 27 uV rms over the corners).
+plate's noise held the switch's own kT/C, which the model added once more (25 to 27 uV rms
+over the corners). The closed bootstrapped switch has no DC operating point, so the noise deck
+now joins the top plate to the feed resistor with the switch open across them, and the
+switch's kT/C is counted once.
+
+**Model DNL read from the histogram's counting noise.** A ramp of 16 conversions a code with
+noise on gave 0.55 to 0.68 LSB at tt. The DNL now comes from the noiseless model's code
+transition levels, found by a search per code, and gave 0.11 to 0.28 LSB at tt on the same
+parameters. The histogram figure stays printed as dnl_histogram_lsb.
+
+**Comparator memory of the wrong sign.** The threshold search on a driven source after 0.6 V of
+each sign gave a memory of -0.18 to -0.23 mV. Behind the switch, after the 1 LSB that precedes
+the last decision, the threshold rises after a 1 (+0.09 to +0.17 mV), and the transistor
+decisions at ff_cold agree with the new sign (bit 2 decided 0 at -0.143 mV after a 1 and 1 at
+-0.137 mV after a 0). The threshold is now searched on the floating top plate behind the
+switch (bench/model_threshold.sp).
+
+**Top plate's load taken at vcm only.** The top plate's parasitic moves by about 18 fF between
+0.1 and 2.4 V. A load taken at vcm alone put the model up to 1 mV off the transistor top plate
+at the high taps at ff_cold. The load is now taken at nine levels, and the model's array
+conserves charge with it.
+
+**Threshold deck without an operating point.** Two of five mismatch samples at tt gave every
+node as not a number. rshunt=1e12 fixes it and moves the held plate by about 13 nV in a cycle.
+The deck also stalled with KLU on a near-balanced decision, so it runs without KLU, with gear
+and reltol 2e-3, which agreed within 3 uV with reltol 1e-3.
 
