@@ -47,7 +47,8 @@ vsample sample_pin 0 pulse(0 {dvdd} 125n 1n 1n 374n 500n)
 xbuf sample sample_pin dvdd 0 sg13g2_buf_1
 xshift sample on on_b dvdd avdd 0 lvlshift
 
-.ic v(xcmp.q)=0
+* The open switch leaves the top plate without a DC path; start it at 0 V, as after a long idle
+.ic v(xcmp.q)=0 v(top)=0
 .options method=gear reltol=1e-4
 .control
 set num_threads=1

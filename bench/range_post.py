@@ -16,7 +16,6 @@ LOW_TAP = 0.0625  # below half the lowest tap of the input range
 HIGH_TAP = 2.4375  # above the highest tap of the input range by half its distance to 2.5 V
 TAP_MATCH = 1e-3  # every conversion of the in-range tap holds it within this
 LEVEL_MARGIN = 0.2  # a code bit lies within this fraction of dvdd from a rail
-EDGE_MATCH = 5e-9  # done rises within this of sample rising at the end of a conversion
 WAKE = 1e-6  # the datasheet's least time from pd falling to start rising
 COLUMNS = ["time", "tap", "sample", "done", "rst_n", "pd", "start"] + [f"code{bit}" for bit in range(10)]
 
@@ -47,21 +46,26 @@ def check_code_levels(record, dvdd):
 
 
 def check_conversions_end(record, dvdd, events):
-    """Every sampling phase that ends must end in done, or be cut short by an event."""
+    """Every sampling phase that ends must end in done, or be cut short by an event.
+
+    The controller raises done on the edge that ends the sixteenth cycle, before the next
+    sampling phase ends, and leaves the switch open when start is low, so a conversion is
+    read from the end of its sampling phase to the end of the next one.
+    """
     time = records.column(record, "time")
     level = dvdd / 2
     sample = records.column(record, "sample")
     done_rises = records.crossings(time, records.column(record, "done"), level)
     sample_falls = records.crossings(time, sample, level, rising=False)
-    sample_rises = records.crossings(time, sample, level)
-    for fall in sample_falls:
-        later = sample_rises[sample_rises > fall]
-        if not len(later):
-            raise records.RecordError(f"the conversion that stopped sampling at {fall * 1e9:.1f} ns never ends")
-        if np.any(np.abs(done_rises - later[0]) < EDGE_MATCH):
+    for index, fall in enumerate(sample_falls):
+        following = sample_falls[index + 1] if index + 1 < len(sample_falls) else np.inf
+        if np.any((done_rises > fall) & (done_rises < following)):
             continue
-        if not any(fall < start < later[0] + EDGE_MATCH for start, _ in events.values()):
-            raise records.RecordError(f"the conversion that stopped sampling at {fall * 1e9:.1f} ns ends without done")
+        if any(fall < start < following for start, _ in events.values()):
+            continue
+        if following == np.inf:
+            raise records.RecordError(f"the conversion that stopped sampling at {fall * 1e9:.1f} ns never ends")
+        raise records.RecordError(f"the conversion that stopped sampling at {fall * 1e9:.1f} ns ends without done")
 
 
 def classify(record, dvdd):

@@ -59,6 +59,9 @@ xd0 vss bot0 vref vss dacdrv
 xdd vss dummy vref vss dacdrv
 xdac top bot9 bot8 bot7 bot6 bot5 bot4 bot3 bot2 bot1 bot0 dummy cdac
 
+* The open switch leaves the top plate without a DC path at the operating point; start it at
+* the 2.25 V that the driver holds for the first tap
+.ic v(top)=2.25
 .options method=gear reltol=1e-4
 .control
 set num_threads=1

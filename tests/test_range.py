@@ -44,6 +44,8 @@ def range_record(path, codes=None, reset=(5.925e-6, 6.025e-6), pd=(7.8625e-6, 8.
                  taps=None, drop=(), never_ends=None, half_bit=None):
     """A record shaped like the deck's: codes and taps by conversion name, pins as the deck drives them.
 
+    The switch is closed only in the six sampling cycles before each conversion's end of sampling.
+
     drop names conversions whose done pulse is left out; never_ends names one whose sampling
     phase ends but which never finishes; half_bit puts code bit 0 at half dvdd during one done pulse.
     """
@@ -51,17 +53,16 @@ def range_record(path, codes=None, reset=(5.925e-6, 6.025e-6), pd=(7.8625e-6, 8.
              "after_reset": 448, "after_pd": 448} | (codes or {})
     taps = taps or {}
     time = np.arange(0, 10.375e-6, 1e-9)
-    sample = np.full_like(time, DVDD)
+    sample = np.zeros_like(time)
     done = np.zeros_like(time)
     bus = np.zeros((10, len(time)))
     tap = np.full_like(time, INSIDE)
     for name, (sampled, end, level, completed) in schedule().items():
         level = taps.get(name, level)
         tap[time >= sampled - 0.36e-6] = level
+        sample[(time >= sampled - 6 * CYCLE) & (time < sampled)] = DVDD
         if name == never_ends:
-            sample[time >= sampled] = 0
             continue
-        sample[(time >= sampled) & (time < end)] = 0
         if not completed or name in drop:
             continue
         done[(time >= end) & (time < end + CYCLE)] = DVDD
