@@ -17,7 +17,7 @@ xtap source tap 0 tap_divider
 * Controller levels through kit buffers: sampling code, switch open as in power-down and
 * idle, comparator idle
 vhigh high 0 {dvdd}
-vpd pd_pin 0 pwl(0 0 20u 0 20.001u {dvdd} 25u {dvdd} 25.001u 0)
+vpd pd_pin 0 pwl(0 0 10u 0 10.001u {dvdd} 12u {dvdd} 12.001u 0)
 rpd pd_pin pd_in 50
 xbuf_sample sample 0 dvdd 0 sg13g2_buf_1
 xbuf_strobe strobe 0 dvdd 0 sg13g2_buf_1
@@ -31,7 +31,9 @@ xload_cmp cmp_logic cmp dvdd 0 sg13g2_buf_1
 
 .options method=gear reltol=1e-4
 .save v(avdd) i(vavdd) v(pd) v(xana.out) v(xana.xbias.ng)
-.tran 5n 45u
+* The bias starts within 0.4 us and the driver wakes within 0.4 us at every corner, so 8 us
+* after the ramp and 6 us after power-down leave the measurement's 2 us windows well clear
+.tran 5n 18u
 
 .control
 set num_threads=1
