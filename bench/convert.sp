@@ -46,10 +46,12 @@ xana avdd dvdd 0 vref tap sample strobe dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 
 * have no DC path, and one mismatch sample at ff_cold failed its operating point without them.
 .ic v(xana.xcmp.q)=0 v(xana.top)=0
 
-* Solve with KLU and reltol 1e-3 with steps of at most 2 ns, which take half the CPU time of
-* reltol 1e-4 and 0.5 ns steps. Over three conversions at tt the top plate at every decision
-* instant moved by at most 8 uV (0.003 LSB) and no code moved.
-.options method=gear reltol=1e-3 klu
+* Solve with the trapezoidal rule, KLU and reltol 2e-3, with steps of at most 2 ns. Over three
+* conversions at tt the top plate 1 ns before each of the 30 strobes moved by at most 59 uV
+* (0.024 LSB) against gear with reltol 1e-3, no code moved, and the run took 0.68 of the CPU
+* time (gear with reltol 2e-3: 23 uV and 0.81). Gear with reltol 1e-3 had in turn moved it by
+* at most 8 uV against reltol 1e-4 with 0.5 ns steps, at half their CPU time.
+.options method=trap reltol=2e-3 klu
 .save v(source) v(sample) v(done) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 .param conversions=10
 .tran 0.5n {first_sample + conversions * 1u - 0.25u} 0 2n

@@ -38,8 +38,9 @@ xlogic dvdd 0 clk rst_n start low low low low low low low low low low low low cm
 + code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 done cmp_raw sar_logic
 xana avdd dvdd 0 vref tap sample strobe dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 pd cmp adc_analog
 
-* Solve as the convert deck does, with KLU, reltol 1e-3 and steps of at most 2 ns
-.options method=gear reltol=1e-3 klu
+* Solve as the convert deck does, with the trapezoidal rule, KLU, reltol 2e-3 and steps of
+* at most 2 ns
+.options method=trap reltol=2e-3 klu
 .save v(source) v(sample) v(done) v(xana.top) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 .tran 0.5n 2.6u 0 2n
 

@@ -65,11 +65,11 @@ def main():
     seed = noise_seed()
     params = parameters(folder)
 
-    # Run the sine and the noisy ramp
+    # Run the sine. The noisy ramp histogram (model_sim.py ramp) is left out: its counting
+    # noise at 16 conversions a code hides the DNL, and it costs half the model's run.
     work = folder / "model"
     vvp = model_sim.compile_model(work)
     sine = model_sim.run_model("sine", params, seed, work, vvp=vvp)
-    ramp = model_sim.run_model("ramp", params, seed, work, vvp=vvp)
 
     # Search every code-transition level of the noiseless model, and keep them for the plots
     levels = model_sim.transition_levels(params, work / "levels", vvp=vvp)
@@ -87,11 +87,8 @@ def main():
           f"by a search per code ({levels.conversions} conversions), so each DNL is within "
           f"{model_sim.EDGE_RESOLUTION / model_sim.LSB:.4f} LSB; the worst is code {codes[worst]} at {dnl[worst]:+.4f} LSB")
     print(f"dnl_lsb = {abs(dnl[worst]):.4f}")
-    print(f"model: dnl_histogram_lsb reads a ramp of {model_sim.HITS_PER_CODE} conversions a code with noise on, "
-          "so it holds the histogram's counting noise as well as the DNL")
-    print(f"dnl_histogram_lsb = {spectrum.dnl_lsb(ramp.codes):.4f}")
     print(f"levels_cpu_s = {levels.cpu_seconds:.2f}")
-    print(f"model_cpu_s = {sine.cpu_seconds + ramp.cpu_seconds + levels.cpu_seconds:.2f}")
+    print(f"model_cpu_s = {sine.cpu_seconds + levels.cpu_seconds:.2f}")
 
 
 if __name__ == "__main__":

@@ -59,8 +59,9 @@ xana avdd dvdd 0 vref tap sample strobe dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 
 * Start the comparator's output latch and the top plate as the convert deck does
 .ic v(xana.xcmp.q)=0 v(xana.top)=0
 
-* Solve as the convert deck does, with KLU, reltol 1e-3 and steps of at most 2 ns
-.options method=gear reltol=1e-3 klu
+* Solve as the convert deck does, with the trapezoidal rule, KLU, reltol 2e-3 and steps of
+* at most 2 ns
+.options method=trap reltol=2e-3 klu
 .save v(source) v(sample) v(done) v(rst_n) v(pd) v(start)
 + v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 .param conversions=10

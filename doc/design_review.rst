@@ -324,3 +324,176 @@ runs (signoff run, 2026-12-25, clean-clone CI) and from hand runs named in each 
      - none; the sign-off timing uses the routed parasitics and the 5% derate.
      - row logic_slack (flow bench)
      - met: 0.099 ns at worst (fast corner, hold).
+
+Review of the signed-off converter
+==================================
+
+The signed-off converter was run at points that CI did not cover: a clean clone through CI,
+eight other taps at ss_hot and ff_cold, eight taps around the major carry at tt, a sine record
+on transistors against the model at tt, two mismatch samples of the convert bench at ff_cold,
+and the model's DNL with noise on and off. The rows below are its findings (R6 to R11) and how
+they stand. Figures named "CI" come from the clean-clone CI run that the README's results
+table names; a hand run is named by its command.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 16 16
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R6
+     - One mismatch sample of the convert deck at ff_cold stopped at its operating point
+       (singular matrix at the down-shifter's inner node); the other converted with INL
+       1.43 LSB.
+     - high
+     - The switch is open at the operating point, so the top plate and the inner nodes of its
+       unit capacitors have no DC path, and the comparator's output latch started at its
+       metastable point. Every converter deck now starts both at 0 V; the hold, settle and
+       switch decks start the top plate too. Details in the failure notes (Whole converter).
+     - row conversion_mismatch, 2 samples at tt and 2 at ff_cold; the convert deck at ff_cold
+       over four seeds, recorded in the failure notes
+     - done
+   * - R7
+     - The model's DNL was read from a ramp of 16 conversions a code with noise on, so it held
+       the histogram's counting noise (0.677 LSB against 0.353 LSB with noise off).
+     - medium
+     - model_dnl now comes from the noiseless model's code-transition levels, each found by a
+       search; the noisy histogram figure stays printed as dnl_histogram_lsb.
+     - row model_dnl
+     - done
+   * - R8
+     - The kit-rule rows stood as 'tool:' in the driver's configuration, although the same
+       command bench runs in the converter's configuration with no corner.
+     - medium
+     - The rules bench and rows lu_b_tie_distance and wide_metal_spacing moved to the
+       converter's configuration with no_corners; the 'tool:' rows and their stand-in in the
+       project tests went. The script's known-answer tests stay.
+     - rows lu_b_tie_distance and wide_metal_spacing
+     - done
+   * - R9
+     - The model took the comparator's threshold from a trim search on a driven source, while
+       the converter's comparator sees the floating top plate; the model ran 0.2 LSB high on
+       average against a transistor sine record.
+     - medium
+     - The threshold and the memory are searched on the floating top plate behind the
+       sampling switch, with the DAC's last two bits moving as in the converter
+       (bench/model_threshold.sp). The memory then changed sign. The agree bench prints each
+       tap's distance from the model's nearest code edge (edge_lsb1 to edge_lsb8).
+     - row model_agreement
+     - done
+   * - R10
+     - The supply figure differed in the fourth digit between two runs of the same code, and
+       its controller deck sometimes fell back from trap to gear.
+     - low
+     - The finger merge broke ties through the order of a Python set; it now keeps the first
+       finger's orientation. The controller deck runs once, with gear, KLU, reltol 1e-4 and
+       cshunt 1e-17, with no fallback; two runs at tt gave the same figure in every digit.
+     - row supply_current
+     - done
+   * - R11
+     - The model's characteriser and runner lay in bench/.
+     - low (style)
+     - characterise.py and model_sim.py moved to model/.
+     - reading
+     - done
+
+Review of the plan beyond the specification's rows
+===================================================
+
+The plan for the bootstrapped switch, the doze mode and the drawn DAC, comparator and switch
+was reviewed before it was built. D3 concerns the switch, which is now built; D1, D2 and D4
+concern work that is still to come, and each names the test that will cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 16 16
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - D1
+     - Merging the drawn DAC's parallel units gives one mismatch draw a bit: the MSB varies by
+       about 2.6 LSB instead of 0.11 LSB.
+     - high
+     - Every DAC unit stays its own kit instance in every netlist; only transistor fingers
+       are merged.
+     - the DAC bench checks each bit's spread against sqrt(2^k) within a factor 1.5, and that
+       the extracted netlist holds every unit
+     - planned, with the drawn DAC
+   * - D2
+     - A wake wait that follows only a start in doze or a fall of pd starts sampling too soon
+       after doze falls on the edge of start after a long idle.
+     - high
+     - One wake counter, loaded whenever the driver or the bias is switched on, holds start
+       until it ends; its length is sized from the slowest path.
+     - the logic bench's doze and pd sequences; the converter leaving doze on the start edge
+       after a long idle at ss_cold with a tap of 0.125 V; the wake bench at both ends of the
+       range
+     - planned, with the doze mode
+   * - D3
+     - At avdd 2.7 V with a = 2.375 V the gate-discharge cascode sees up to 3.04 V while the
+       node under it climbs slowly from 0 V.
+     - medium
+     - The node under the cascode is held at avdd while the switch is closed (MHOLD, with a
+       long PMOS diode that keeps it from floating at the edges).
+     - row switch_overstress at every corner, over supply ramp, power-down, the first closing
+       after a long idle at each end of the range and whole sampling phases
+     - done
+   * - D4
+     - The converter leaves the comparator 28.25 ns to resolve where its row allows 30 ns, so
+       a drawn comparator resolving in 29 ns would pass its row and give missing codes.
+     - medium
+     - A project row on the extracted comparator: 20 ns at 1.2 mV and 28 ns at 0.12 mV, every
+       corner and both supplies.
+     - the comparator bench on the extracted netlist
+     - planned, with the drawn comparator
+
+Findings while building the bootstrapped switch
+===============================================
+
+Building the switch into the converter turned up three more findings. Each has its note in
+the failure notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 16 16
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - B1
+     - With the switch's lower resistance the driver's noise on the top plate rose from 529 to
+       603 uV rms at tt, because most of it lies between 10 and 100 MHz.
+     - medium
+     - The driver feeds the switch through 332 Ohm of rppd: 537 uV at tt, and the phase
+       margin at tt rose from 59.1 to 61.8 degrees.
+     - rows model_sndr and driver_phase_margin
+     - done
+   * - B2
+     - After a long idle with the top plate at 0 V, the first conversion of 0.125 V read one
+       code low: the driver's full-scale slew kicked vcm, which recovered with a 300 ns time
+       constant.
+     - medium
+     - Reference divider halves of 25 kOhm instead of 50 kOhm (50 uA from vref).
+     - row range_after_idle at tt and ss_cold
+     - done
+   * - B3
+     - At a tap of 2.375 V the first trial's set bit falls before the dropped bit rises, so the
+       top plate dips to -0.58 V for about 1.2 ns at tt, the open switch's junctions conduct,
+       and the code of 2.375 V at ff_cold came out one low.
+     - medium
+     - The bottom-plate driver's NMOS is half as wide as before, so a falling plate no
+       longer leads a rising one; the dip is -0.34 V at tt, and the convert bench's worst INL
+       fell from 1.57 to 0.71 LSB over the corners.
+     - rows conversion and conversion_mismatch
+     - improved; a smaller dip remains

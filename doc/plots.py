@@ -82,10 +82,14 @@ def sine_spectrum(codes_path, output, label):
     print(f"plots: wrote {output}")
 
 
-def dnl(codes_path, output, label):
-    """DNL of the model from the ramp's code histogram."""
-    _, codes = spectrum.read_codes(codes_path)
-    inside, widths = spectrum.dnl_per_code(codes)
+def dnl(levels_path, output, label):
+    """DNL of the noiseless model from its code-transition levels."""
+    if not Path(levels_path).is_file():
+        raise SystemExit(f"error: {levels_path} is missing")
+    pairs = [line.split() for line in Path(levels_path).read_text().splitlines() if line.strip()]
+    if not pairs or any(len(pair) != 2 for pair in pairs):
+        raise SystemExit(f"error: {levels_path} does not hold one code and one level a line")
+    inside, widths = spectrum.dnl_from_levels([int(code) for code, _ in pairs], [float(level) for _, level in pairs])
     figure, axis = plt.subplots(figsize=(5.5, 2.8))
     axis.plot(inside, widths, linewidth=0.7)
     axis.axhline(0, color="0.7")
@@ -145,7 +149,7 @@ def main():
     startup(spec / "startup" / "tt" / "startup.txt", HERE / "startup_tt.png", f"startup bench, tt, driver extracted ({args.name})")
     model = spec / "model" / "tt_sample_1" / "model"
     sine_spectrum(model / "sine_codes.txt", HERE / "spectrum_tt.png", f"model sine, tt, sample 1 ({args.name})")
-    dnl(model / "ramp_codes.txt", HERE / "dnl_tt.png", f"model ramp, tt, sample 1 ({args.name})")
+    dnl(model / "transition_levels.txt", HERE / "dnl_tt.png", f"model transition levels, tt, sample 1 ({args.name})")
     step(spec / "settle" / "tt" / "settle.txt", HERE / "step_tt.png", f"settle bench, tt, driver extracted ({args.name})")
     bode(spec / "loop" / "tt", HERE / "bode_tt.png", f"loop bench, tt, driver extracted ({args.name})")
 

@@ -31,6 +31,9 @@ SOURCES = {
     "agree": "model and transistors, driver extracted",
     "logic": "Icarus, RTL and synthesised netlist",
     "flow": "OpenROAD, routed layout",
+    "switch": "driver extracted",
+    "idle": "transistors, driver extracted",
+    "rules": "drawn layout",
 }
 
 

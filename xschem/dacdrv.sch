@@ -16,9 +16,10 @@ C {devices/lab_pin.sym} 20 -30 0 0 {name=l3 lab=out}
 C {devices/lab_pin.sym} 20 -60 0 0 {name=l4 lab=vref}
 T {sized for the MSB: 3.2 pF to 1/4 LSB in 12 ns needs Ron under 1 kOhm} 50 -80 0 0 0.2 0.2 {}
 T {its gate swings to avdd, above vref, so it turns fully off} 50 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 60 0 0 {name=MN1 l=0.45u w=6u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 60 0 0 {name=MN1 l=0.45u w=3u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l5 lab=out}
 C {devices/lab_pin.sym} -20 60 0 0 {name=l6 lab=in}
 C {devices/lab_pin.sym} 20 90 0 0 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 20 60 0 0 {name=l8 lab=vss}
-T {full avdd gate drive} 50 50 0 0 0.2 0.2 {}
+T {full avdd gate drive; half the PMOS's strength, so a plate that falls} 50 50 0 0 0.2 0.2 {}
+T {never leads one that rises and the top plate stays above vss} 50 70 0 0 0.2 0.2 {}

@@ -287,7 +287,9 @@ and the comparator's output latch started at its metastable point. The convert, 
 testmode, supply and idle decks now start both at 0 V. In operating points alone, 6 of 28
 samples failed without these initial conditions and none with them. With the transmission
 gate, `signoff sim signoff/adc.toml convert --corner ff_cold --samples 4 --seed 101` then
-converted every sample, with INL of 1.43, 1.43, 1.86 and 1.29 LSB.
+converted every sample, with INL of 1.43, 1.43, 1.86 and 1.29 LSB. With the bootstrapped
+switch and the present DAC drivers the same command converted every sample again, with INL
+of 0.71 to 1.29 LSB.
 
 **Supply figure moved between runs.** Two CI runs of the same commit gave supply figures that
 differed in the fourth digit. The finger merge of the extracted driver broke ties in a
@@ -323,13 +325,18 @@ constant. The convert bench's first conversion is of the same kind, and its INL 
 1.43 LSB. The divider's halves are now 25 kOhm instead of 50 kOhm (50 uA from vref), and the
 idle bench gave 0 LSB and the convert bench 0.86 LSB at tt.
 
-**Top plate below vss at the first trial (open).** At a tap of 2.375 V the first trial drops
-bit 9 and sets bit 8. The set bit's bottom plate falls before the dropped bit's rises, because
-the level shifter's rising output is faster than its falling one, so the top plate dips to
--0.58 V for about 1.2 ns at tt. The open switch and its junctions then conduct, and the plate
-gains about 1.3 mV (0.55 LSB) at tt and 1.8 mV at ff_cold. The conversion rows hold with it,
-and the fix, a bottom-plate driver whose pull-down starts a few nanoseconds late, waits for
-the next change of the DAC drivers.
+**Top plate below vss at the first trial.** At a tap of 2.375 V the first trial drops bit 9
+and sets bit 8. The set bit's bottom plate fell before the dropped bit's rose, because the
+level shifter's rising output is faster than its falling one and the bottom-plate driver's
+NMOS was as strong as its PMOS, so the top plate dipped to -0.58 V for about 1.2 ns at tt. The
+open switch and its junctions then conducted, and the plate gained charge: the code of
+2.375 V at ff_cold was one low and set the end-code line, and the convert bench gave 1.29 LSB
+at ff_cold, 1.57 LSB at ff_hot, and 2.0 LSB in one of four mismatch samples at ff_cold (seed
+101). The driver's NMOS is now half as wide (3 um), so a falling plate no longer leads a rising
+one: the dip is -0.34 V at tt (hand run of the convert deck, two conversions of 2.375 V), and
+`signoff sim signoff/adc.toml convert` gave 0.57 (tt), 0.71 (ss_hot), 0.57 (ss_cold), 0.71
+(ff_cold) and 0.71 LSB (ff_hot), 0.71 and 0.86 LSB in the two samples at tt, and 0.71 to
+1.29 LSB over four samples at ff_cold (`--samples 4 --seed 101`). The dip is smaller, not gone.
 
 ## Model
 
