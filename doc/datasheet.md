@@ -47,6 +47,41 @@ the six cycles from either rail (idle bench, below).
 After rst_n rises, the controller is released on the second rising clock edge and takes start
 on the next one.
 
+## Sampling switch
+
+The top plate samples the driver through a bootstrapped switch (xschem/bootsw.sch): a 10 um
+sg13_hv NMOS whose gate is lifted by a 0.94 pF MIM capacitor, charged to avdd while the
+switch is open, so the gate sits about 0.9 avdd above the driver output whatever the level. A
+PMOS with its well on the boosted node carries the boost to the gate, and the gate discharges
+through a cascode whose lower node is held at avdd while the switch is closed. A 0.12 pF
+capacitor from gate to the boost capacitor's lower plate takes a share of the boost, so that
+no device sees more than avdd between any two of its gate, drain and source, even at the
+edges. Three RC delays in the cell order the edges: the lower plate joins the driver output
+about 20 ns after the switch is told to close, so the gate never runs ahead of a top plate that
+starts at a rail after a long idle, and at opening the plate is cut from the driver before it
+falls. The driver feeds the switch through 332 Ohm of rppd, which holds the band in which the
+driver's noise reaches the top plate, as the transmission gate's higher resistance did.
+
+The table sets it against the transmission gate that it replaced (an NMOS of 6 um and a PMOS
+of 16 um). The bootstrapped switch's figures are those of the switch and holdstep benches in
+the CI run that the README's results table names. The transmission gate's come from the same
+decks run by hand on 2026-12-26 with the transmission gate (xschem/tgate.sch of the signed-off
+converter) in place of the bootstrapped switch. Both are schematics with the driver extracted.
+
+| Figure | Bootstrapped switch | Transmission gate |
+|---|---|---|
+| Resistance, driver output 0.1 to 2.4 V, tt | @BS_RON_TT@ | 243 to 454 Ohm |
+| Largest resistance over the corners | @BS_RON_WORST@ | 973 Ohm (ss_hot) |
+| Largest deviation from the mid-range resistance | @BS_SPREAD@ | 25 to 59% |
+| Bend of the held level against the driver output, nine levels | @BS_BEND@ | 0.33 to 0.57 LSB |
+| Droop of the held plate over the ten bit cycles | @BS_DROOP@ | 0.004 to 0.026 LSB |
+| Supply current, averaged over the sampling phases | @BS_CURRENT@ | none |
+| Largest voltage on a device, over avdd | @BS_STRESS@ | 0.997 to 1.000 |
+
+The droop is the same with either switch to within 0.002 LSB, so it comes from the rest of the
+held node, not from the switch. The switch's supply current charges the boost capacitor once in
+each conversion.
+
 ## Power-down and wake-up
 
 While pd is high the bias, the driver and the comparator draw no current, and the
