@@ -458,7 +458,7 @@ concern work that is still to come, and each names the test that will cover it.
 Findings while building the bootstrapped switch
 ===============================================
 
-Building the switch into the converter turned up three more findings. Each has its note in
+Building the switch into the converter turned up four more findings. Each has its note in
 the failure notes.
 
 .. list-table::
@@ -497,3 +497,12 @@ the failure notes.
        fell from 1.57 to 0.71 LSB over the corners.
      - rows conversion and conversion_mismatch
      - improved; a smaller dip remains
+   * - B4
+     - The switch lets go of the top plate over up to 45 ns at ss_hot, so the converter's
+       first decision, 31.25 ns after the opening edge, sees the plate up to about 1 mV short
+       of its final level.
+     - low
+     - None yet: three faster discharge paths broke the avdd limit at the opening or bent the
+       hold step. The model reads its hold table 50 ns after the opening.
+     - row switch_overstress; the model's hold table; rows conversion and model_agreement
+     - open

@@ -21,10 +21,11 @@ TAPS = [0.125 + 0.28125 * level for level in range(LEVELS)]
 
 # Hold record: the switch must have been closed this long, and the top plate is read this
 # long after it opens, once it has stopped moving. The bootstrapped switch lets go of the
-# plate over about 25 ns, and the converter's first decision comes half a clock cycle
-# (31.25 ns) after the opening edge, about 30 ns after the switch drive crosses mid-swing.
+# plate over about 25 ns at tt and 45 ns at ss_hot, so the held level is read 50 ns after the
+# switch drive crosses mid-swing. The converter's first decision comes earlier, half a clock
+# cycle (31.25 ns) after the opening edge; the model decides every bit on the final level.
 CLOSED_MIN = 370e-9
-HOLD_DELAY = 29e-9
+HOLD_DELAY = 50e-9
 SETTLE_SPAN = 4e-9
 SETTLE_BAND = 50e-6
 

@@ -152,6 +152,22 @@ tying the pass gate's NMOS to the node under the cascode gave 1.000 but bent the
 **Operating point of the hold-step deck at ss_cold.** With avdd already up at time 0 the
 operating point did not converge at ss_cold. avdd now ramps in 100 ns from 0.
 
+**Slow let-go at the slow corners (open).** The rebuilt switch discharges its gate into a node
+that reaches the boost capacitor's lower plate only through a weak tie until the late delay
+(about 30 ns) turns the sink on, so the held plate keeps moving until about 33 ns after the
+opening at ss_cold and 45 ns at ss_hot. The converter's first decision, 31.25 ns after the
+opening edge, then sees the plate up to about 1 mV short of its final level, which can turn a
+decision on a residue that close to the threshold; the later decisions see the final level.
+Three changes were run on the switch and hold-step benches (hand runs of the decks with the
+candidate cell): the weak tie at 2 um by 0.45 um let go by about 37 ns at ss_hot but raised
+the largest voltage to 1.014 to 1.053 avdd at the opening; with the opening device twice as
+wide and the early delay halved as well, it let go by 33 ns but gave 1.002 to 1.024 avdd and a
+hold-step bend of 1.15 LSB at ss_hot; with the wide tie, the opening device twice as wide and
+a wider cascode it let go by 37 ns with a bend of 0.38 LSB (overstress not run). Halving the
+early delay alone barely changed the let-go (151 against 180 uV still moving in the 4 ns to
+41 ns at ss_hot). The switch stays as it is, within avdd, and the let-go waits for a change of the
+discharge path that keeps the edges within avdd.
+
 ## Comparator
 
 **Time step too small at ss_hot.** The regenerating latch stopped the transient with
@@ -338,6 +354,18 @@ one: the dip is -0.34 V at tt (hand run of the convert deck, two conversions of 
 (ff_cold) and 0.71 LSB (ff_hot), 0.71 and 0.86 LSB in the two samples at tt, and 0.71 to
 1.29 LSB over four samples at ff_cold (`--samples 4 --seed 101`). The dip is smaller, not gone.
 
+**Operating points lost with the rebuilt switch.** The rebuilt switch leaks less while open,
+and the model's hold deck and the settle deck, which start with the switch open, stopped at
+their operating points (trouble at the feed node). Both now start the top plate as the
+converter decks do: at 0 V in the hold deck, as after a long idle, and at the driver's 2.25 V in
+the settle deck.
+
+**Range bench refused its own record after the idle change.** The range bench's measurement
+ended a conversion where the switch closed again, which held while the controller closed the
+switch on done. With the switch open when idle, the conversion after the power-down, the last
+one, never ended by that rule. A conversion now runs from the end of its sampling phase to the
+end of the next, and must hold a done pulse in between unless a reset or power-down cut it.
+
 ## Model
 
 **Driver noise read before the switch.** The first characterisation integrated the driver's
@@ -370,3 +398,16 @@ node as not a number. rshunt=1e12 fixes it and moves the held plate by about 13 
 The deck also stalled with KLU on a near-balanced decision, so it runs without KLU, with gear
 and reltol 2e-3, which agreed within 3 uV with reltol 1e-3.
 
+
+**Hold table read while the switch still let go.** With the rebuilt switch the top plate keeps
+moving after the opening for about 25 ns at tt and 45 ns at ss_hot (5 mV in all), and the
+characterisation, which read the held plate 25 ns after the opening, refused the record at tt;
+read at 29 ns it refused all ten samples at ss_hot and ss_cold in CI. The table is now read
+50 ns after the opening, where the plate has stopped at every corner. The converter's first
+decision comes at about 30 ns, so at the slow corners it sees the plate up to about 1 mV short
+of its final level (open; see the switch's let-go below).
+
+**Threshold deck without chgtol.** Dropping the comparator bench's chgtol 1e-16 from the
+threshold deck gave the same trials on a tt sample at 0.56 of the cost, but one of five mismatch
+samples at ff_cold then stopped with 'timestep too small' (`signoff sim signoff/adc.toml model
+--corner ff_cold`). chgtol stays.
