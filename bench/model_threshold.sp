@@ -60,14 +60,15 @@ vdac0 dac0_pin 0 pwl(0 0 124.9n 0 125n {dvdd} 187.4n {dvdd} 187.5n 0) r=0
 vdac1 dac1_pin 0 pwl(0 {dvdd} 2250n {dvdd} 2374.9n {dvdd} 2375n 0 2437.4n 0 2437.5n {dvdd}) r=2250n
 
 .ic v(xcmp.q)=0
-* Solve with the trapezoidal rule and reltol 2e-3 without KLU. KLU stalled on a near-balanced
-* decision. At tt the thresholds agreed within 3 uV with reltol 1e-3, which cost half as much
-* again. Gear gave the same trials on a tt sample; the trapezoidal rule costs less. chgtol
+* Solve with gear and reltol 2e-3 without KLU. KLU stalled on a near-balanced decision. At tt
+* the thresholds agreed within 3 uV with reltol 1e-3, which cost half as much again. The
+* trapezoidal rule gave the same trials on a tt sample at less cost, but on one mismatch sample
+* at ff_cold its decisions did not bracket the threshold (1.4 mV left). chgtol
 * 1e-16 is kept as in the comparator bench: without it a tt sample gave the same trials at 0.56
 * of the cost, but one mismatch sample at ff_cold stopped with 'timestep too small'. Two of five
 * mismatch samples at tt found no operating point (every node not a number) until rshunt gave
 * each node 1 TOhm to ground, which moves the held plate by about 13 nV in a cycle.
-.options method=trap reltol=2e-3 chgtol=1e-16 rshunt=1e12
+.options method=gear reltol=2e-3 chgtol=1e-16 rshunt=1e12
 .control
 set num_threads=1
 set numdgt = 12

@@ -84,8 +84,9 @@ each conversion.
 
 ## Power-down and wake-up
 
-While pd is high the bias, the driver and the comparator draw no current, and the
-controller is held in reset. After pd falls, the bias restarts and the driver output settles
+While pd is high the bias, the driver and the comparator draw no current, the controller is
+held in reset, and the sampling switch is open with its boost capacitor charged, so no device
+of the switch sees more than avdd (switch bench, which runs a power-down). After pd falls, the bias restarts and the driver output settles
 within 1 LSB in 0.24 to 0.36 us over the five corners (figure wake_us of the startup bench),
 and in at most 0.33 us at the twelve crossings of doc/crossings.md. Hold start low for at
 least 1 us after pd falls, so that no conversion samples before the driver has settled. With
@@ -200,13 +201,15 @@ Values of the clean-clone CI run of 2026-12-25 (signoff run on signoff/adc.toml 
 model/ holds the real-number SystemVerilog model, one block a module, with the controller's RTL
 inside it unchanged. The sampler holds the top plate at the tap's value when sample falls,
 through a table of nine levels from 0.125 to 2.375 V that a transistor run of the driver,
-switch and array through one sample-to-hold edge gives, so the driver's finite gain and the
-switch's charge are in it. It adds kT/C and the driver's noise. The array moves the top plate
+switch and array through one sample-to-hold edge gives, read 50 ns after the opening once the
+switch has let go, so the driver's finite gain and the switch's charge are in it. It adds kT/C and the driver's noise. The array moves the top plate
 by vref times each bit's capacitance over the array's whole capacitance, the top-plate
 parasitic included. The comparator decides on the top plate against vcm with its offset, its
-noise and a threshold shift by the sign of its last decision. The model bench characterises
+noise and a threshold shift by the sign of its last decision, both searched on the floating top
+plate behind the open switch with the DAC's last two bits moving, as in the converter. The model bench characterises
 these at each corner and sample through the same netlists as the transistor benches, in about
-a CPU-minute, and runs a coherent sine of 409 cycles in 4096 samples and a slow ramp in Icarus.
+1.5 CPU-minutes, runs a coherent sine of 409 cycles in 4096 samples in Icarus, and finds every
+code-transition level of the noiseless model by a search per code, from which it takes the DNL.
 Its noise comes from its own generator, seeded from the mismatch sample.
 
 | Parameter at tt, 5 samples (model bench, same CI run) | Value |
@@ -262,10 +265,10 @@ an N+ area lies within 11.8 um of a substrate tie, against 20 um (layout/rules.p
 The plots are drawn by doc/plots.py from the tt records of the same CI run. The transfer shows
 the ten conversions of the convert bench and their distance from the line through the end codes
 of the eight-tap ladder (transistors, driver extracted). The spectrum and the DNL come from the
-model's sine and ramp at tt in mismatch sample 1. The step response is the settle bench's 2 V
+model's sine and code-transition levels at tt in mismatch sample 1. The step response is the settle bench's 2 V
 steps at the driver output and the top plate, and the loop gain is the loop bench's at the three
 output levels (driver extracted). The last plot shows the avdd current and the driver output
-through the supply ramp and a 5 us power-down pulse (startup bench, driver extracted).
+through the supply ramp and a 2 us power-down pulse (startup bench, driver extracted).
 
 ![Transfer at tt](transfer_tt.png)
 

@@ -411,3 +411,11 @@ of its final level (open; see the switch's let-go below).
 threshold deck gave the same trials on a tt sample at 0.56 of the cost, but one of five mismatch
 samples at ff_cold then stopped with 'timestep too small' (`signoff sim signoff/adc.toml model
 --corner ff_cold`). chgtol stays.
+
+**Threshold search with the trapezoidal rule.** The threshold deck with the trapezoidal rule
+gave the same trials as gear on a tt sample at less cost, but in CI one of five mismatch samples
+at ff_cold decided every trial from -20 mV to -20 uV low and the one at 0 V high, so the second
+search could not bracket the threshold and the characterisation stopped ("bracketed only to
+1432.2 uV"). The deck is back on gear; the hold deck keeps the trapezoidal rule, which held its
+nine levels within 25 uV of gear and ran through every corner and sample in that run.
+
