@@ -111,7 +111,7 @@ signed off. SIGNOFF OPEN means that every failure is on the list in signoff/pend
 prints, and the design is not yet signed off.
 
 `make model-check` characterises the blocks at tt, runs the model once and fails when its SNDR
-is below 56 dB; it takes about half a minute. `make flow` takes the controller through the
+is below 56 dB; it takes about two minutes. `make flow` takes the controller through the
 kit's OpenROAD flow in build/flow and prints its slack and violations.
 
 `make crossings` runs the crossings that the locked corners leave out and rewrites

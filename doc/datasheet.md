@@ -42,7 +42,9 @@ closed only in the six sampling cycles. It is open when the converter is idle, i
 in power-down, with the DAC at mid-scale, and no DAC bit moves while it is open and idle. The
 held top plate therefore keeps the last sampled level while idle and slowly leaks toward a
 rail. The first sampling phase after a long idle starts from that level and settles within
-the six cycles from either rail (idle bench, below).
+the six cycles from either rail: with the top plate started at 0 V or 2.5 V, the first conversion of
+a 0.125 V or 2.375 V tap gives the same code as the conversion after it (idle bench, tt and
+ss_cold).
 
 After rst_n rises, the controller is released on the second rising clock edge and takes start
 on the next one.
@@ -70,13 +72,13 @@ converter) in place of the bootstrapped switch. Both are schematics with the dri
 
 | Figure | Bootstrapped switch | Transmission gate |
 |---|---|---|
-| Resistance, driver output 0.1 to 2.4 V, tt | @BS_RON_TT@ | 243 to 454 Ohm |
-| Largest resistance over the corners | @BS_RON_WORST@ | 973 Ohm (ss_hot) |
-| Largest deviation from the mid-range resistance | @BS_SPREAD@ | 25 to 59% |
-| Bend of the held level against the driver output, nine levels | @BS_BEND@ | 0.33 to 0.57 LSB |
-| Droop of the held plate over the ten bit cycles | @BS_DROOP@ | 0.004 to 0.026 LSB |
-| Supply current, averaged over the sampling phases | @BS_CURRENT@ | none |
-| Largest voltage on a device, over avdd | @BS_STRESS@ | 0.997 to 1.000 |
+| Resistance, driver output 0.1 to 2.4 V, tt | 146 to 177 Ohm | 243 to 454 Ohm |
+| Largest resistance over the corners | 344 Ohm (ss_hot) | 973 Ohm (ss_hot) |
+| Largest deviation from the mid-range resistance | 7.1 to 15.8% | 25 to 59% |
+| Bend of the held level against the driver output, nine levels | 0.21 to 0.25 LSB | 0.33 to 0.57 LSB |
+| Droop of the held plate over the ten bit cycles | 0.004 to 0.025 LSB | 0.004 to 0.026 LSB |
+| Supply current, averaged over conversions at 1 MS/s | 2.0 to 4.9 uA | none |
+| Largest voltage on a device, over avdd | 1.000 at every corner, at most 0.9 mV above avdd | 0.997 to 1.000 |
 
 The droop is the same with either switch to within 0.002 LSB, so it comes from the rest of the
 held node, not from the switch. The switch's supply current charges the boost capacitor once in
@@ -86,9 +88,10 @@ each conversion.
 
 While pd is high the bias, the driver and the comparator draw no current, the controller is
 held in reset, and the sampling switch is open with its boost capacitor charged, so no device
-of the switch sees more than avdd (switch bench, which runs a power-down). After pd falls, the bias restarts and the driver output settles
-within 1 LSB in 0.24 to 0.36 us over the five corners (figure wake_us of the startup bench),
-and in at most 0.33 us at the twelve crossings of doc/crossings.md. Hold start low for at
+of the switch sees more than avdd (switch bench, which runs a power-down). After pd falls, the
+bias restarts and the driver output settles within 1 LSB in 0.21 to 0.34 us over the five corners (figure wake_us of the startup bench),
+and in at most 0.33 us at the twelve crossings of doc/crossings.md, which were run with the
+transmission gate and have not been run again with the bootstrapped switch. Hold start low for at
 least 1 us after pd falls, so that no conversion samples before the driver has settled. With
 start held high through power-down, the first sampling phase would end about 0.56 us after pd
 falls, which leaves little margin.
@@ -115,7 +118,7 @@ the held top plate otherwise leaves the supply rails and the open switch conduct
 ## Performance
 
 Every figure in this section comes from `signoff run signoff/adc.toml` and `signoff run
-signoff/driver.toml` in CI on a clean clone on 2026-12-25 (the run that the README's results
+signoff/driver.toml` in CI on a clean clone on 2026-12-26 (the run that the README's results
 table names). Transistor figures are simulated with the driver as its extracted layout
 (capacitance only) and every other block as its schematic with estimated wire loads. Model
 figures come from the real-number model with its parameters characterised at the same corner
@@ -125,37 +128,38 @@ ss_cold (2.7 V, -40 C), ff_cold (3.6 V, -40 C) and ff_hot (2.7 V, 125 C). The ta
 
 | Figure | tt | Range | Source |
 |---|---|---|---|
-| Codes of the eight taps 125 to 2375 mV | 36 172 308 444 580 715 851 986 | rise at every corner | transistors |
-| Distance from the line through the end codes | 1.14 LSB | 0.57 to 1.14 LSB over the corners, 1.00 and 1.29 LSB in two mismatch samples at tt | transistors |
-| SNDR, 99.85 kHz sine of 1.1 V amplitude | 57.57 to 57.85 dB | 56.97 dB (ff_hot) to 58.54 dB (ss_cold) | model, 5 samples a corner |
-| ENOB | 9.27 to 9.32 | 9.17 to 9.43 | model, 5 samples a corner |
-| DNL from a ramp of 16 conversions a code | 0.55 to 0.68 LSB | 0.55 to 0.68 LSB | model, 5 samples a corner |
-| Input-referred noise, one decision | 614 to 619 uV rms | 509 (ss_cold) to 706 uV rms (ff_hot) | .noise estimate, schematic and extracted driver |
-| Offset, untrimmed, at a tap of 0 V | -16.3 LSB | -17.3 to -16.3 LSB over the corners, -17.4 and -15.2 LSB in the samples | transistors |
-| Gain error, untrimmed | +3.08% | +3.08 to +3.19% over the corners, +3.30 and +2.87% in the samples | transistors |
-| Comparator offset | -6.1 to +14.4 mV | -7.4 to +16.1 mV | trim search, 5 samples a corner |
-| Supply current at 1 MS/s | 0.571 mA | tt only | transistors, controller as kit cells |
-| Figure of merit P / (2^ENOB fs) | 2.95 pJ | tt only | supply current and model ENOB |
-| Model against transistors, eight taps | 1 LSB | 1 LSB at every corner | model and transistors |
-| Wake-up after pd, driver within 1 LSB | 0.26 us | 0.24 to 0.36 us | transistors |
+| Codes of the eight taps 125 to 2375 mV | 40 175 310 446 581 717 852 987 | rise at every corner | transistors |
+| Distance from the line through the end codes | 0.57 LSB | 0.57 to 0.71 LSB over the corners; 0.71 and 0.86 LSB in two mismatch samples at tt, 0.71 and 0.43 LSB in two at ff_cold | transistors |
+| SNDR, 99.85 kHz sine of 1.1 V amplitude | 58.06 to 58.37 dB | 57.00 dB (ff_hot) to 59.10 dB (ss_cold) | model, 5 samples a corner |
+| ENOB | 9.35 to 9.40 | 9.18 to 9.52 | model, 5 samples a corner |
+| DNL from the code-transition levels | 0.11 to 0.28 LSB | 0.07 to 0.33 LSB (ff_cold) | model without noise, 5 samples a corner |
+| Input-referred noise, one decision | 616 to 621 uV rms | 524 (ss_cold) to 754 uV rms (ff_hot) | .noise estimate, schematic and extracted driver |
+| Offset, untrimmed, at a tap of 0 V | -12.1 LSB | -13.2 to -12.1 LSB over the corners, -13.3 to -11.1 LSB in the four samples | transistors |
+| Gain error, untrimmed | +2.76% | +2.76 to +2.97% over the corners, +2.65 to +3.08% in the four samples | transistors |
+| Comparator offset | -6.2 to +14.2 mV | -7.6 to +15.9 mV | threshold search behind the switch, 5 samples a corner |
+| Supply current at 1 MS/s | 0.612 mA | tt only | transistors, controller as kit cells |
+| Figure of merit P / (2^ENOB fs) | 2.97 pJ | tt only | supply current and model ENOB |
+| Model against transistors, eight taps | 0 LSB | 0 LSB at every corner | model and transistors |
+| Wake-up after pd, driver within 1 LSB | 0.24 us | 0.21 to 0.34 us | transistors |
 
 The SNDR and ENOB hold the kT/C noise at sampling, the driver's noise sampled on the top plate
 and the comparator's input noise. ngspice has no periodic noise analysis, so the last two are
 estimates from .noise of the driver with its tap and feedback network and of the comparator's
 preamplifier with its latch in reset, and every figure that uses them is an estimate. The
-driver's noise is the largest term (428 to 595 uV rms), the comparator's is 272 to 383 uV rms,
-and kT/C on the 6.6 to 7.3 pF top plate is 25 to 27 uV rms. The top plate's .noise holds the switch's own kT/C as well, so the model counts that small term twice. The input-referred noise in the table adds the
-three. The comparator's memory of its previous decision, -0.18 to -0.28 mV after 0.6 V of
-overdrive, is applied to every decision, which makes the model's SNDR and DNL pessimistic.
-About a third of the DNL is the spread of the ramp's own histogram at 16 conversions a code.
+driver's noise is the largest term (446 to 651 uV rms), the comparator's is 272 to 384 uV rms,
+and kT/C on the top plate of about 6.7 pF is 22 uV rms at -40 C to 29 uV rms at 125 C; the driver's noise is read with the
+switch open across the feed resistor and the top plate, so the switch's kT/C is counted once.
+The input-referred noise in the table adds the three. The comparator's memory of its previous
+decision, +0.03 to +0.17 mV over the corners, is searched on the floating top plate after the
+one-LSB step that precedes the last decision, and the model applies it to every decision.
 
-The figure of merit counts every block: avdd 0.519 mA at 3.3 V, vref 0.036 mA at 2.5 V and
-dvdd 0.016 mA at 1.2 V, 1.82 mW in all, with the ENOB of the worst sample at tt (9.27).
+The figure of merit counts every block: avdd 0.538 mA at 3.3 V, vref 0.058 mA at 2.5 V and
+dvdd 0.016 mA at 1.2 V, 1.94 mW in all, with the ENOB of the worst sample at tt (9.35).
 
 Offset and gain come from the same eight transistor conversions. Offset is the code that the
 line through the end codes gives at a tap of 0 V, less the ideal -0.5. Gain error is the slope
 of that line against the ideal 1024 codes per 2.5 V. The gain is high mainly because the
-top-plate parasitic (174 to 207 fF over the corners, from the model's AC run) attenuates the
+top-plate parasitic (171 to 205 fF over the corners, from the model's AC run) attenuates the
 DAC steps against the sampled charge, and the offset follows from that gain acting about
 mid-scale. Expect a spread of a few LSB and a few tenths of a percent from part to part. You
 can turn a code into a tap voltage with tap = (code - offset + 0.5) x 2.5 V / (1024 x (1 + gain
@@ -164,36 +168,43 @@ error)).
 ## Figures at every corner
 
 <!-- corner table: generated by doc/tables.py; edit the script, not the table -->
-Values of the clean-clone CI run of 2026-12-25 (signoff run on signoff/adc.toml and signoff/driver.toml). A cell holds the worst value at that corner over its supplies, or the range over its mismatch samples.
+Values of the clean-clone CI run of 2026-12-26 (signoff run on signoff/adc.toml and signoff/driver.toml). A cell holds the worst value at that corner over its supplies, or the range over its mismatch samples.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Netlists |
 |---|---|---|---|---|---|---|---|
 | Eight DC inputs convert, raise done and rise strictly (function_typical) | at least 1 | 1 |  |  |  |  | transistors, driver extracted |
 | Eight DC inputs convert, raise done and rise strictly (function) | at least 1 | 1 | 1 | 1 | 1 | 1 | transistors, driver extracted |
-| Eight DC inputs within 2 LSB of the line through the end codes (conversion) | at most 2 LSB | 1.143 | 0.714 | 0.571 | 1.143 | 0.857 | transistors, driver extracted |
-| Driver settles within 1 LSB of a 2 V step into the DAC load (driver_settling) | at most 250 ns | 85.61 | 105.6 | 94.49 | 71.55 | 75.99 | driver extracted |
-| Driver phase margin with the DAC load (driver_phase_margin) | at least 55 deg | 62.59 | 64.03 | 63.18 | 60.14 | 60.34 | driver extracted |
-| Driver open-loop gain, output 0.1 to 2.4 V, at 2.7 V (driver_gain) | at least 66 dB | 79.61 | 74.17 | 83.82 | 81.89 | 68.38 | driver extracted |
-| Comparator resolves 1.2 mV from the logic's strobe edge, through its level shifter (comparator_resolve) | at most 30 ns | 1.867 | 2.919 | 2.392 | 1.292 | 2.048 | schematic |
-| Supply current of all blocks at 1 MS/s (supply_current) | at most 1 mA | 0.5709 |  |  |  |  | transistors, driver extracted, controller as kit cells |
-| Bias reaches its current after a supply ramp and after power-down (startup) | at most 10 us | 0.2264 | 0.2386 | 0.3284 | 0.2109 | 0.1794 | driver extracted |
-| Model SNDR, sine near 100 kHz, with capacitor mismatch (model_sndr) | at least 56 dB | 57.57 to 57.85 (5 samples) | 57.62 to 57.82 (5 samples) | 58.28 to 58.54 (5 samples) | 57.52 to 57.69 (5 samples) | 56.97 to 57.38 (5 samples) | model, blocks characterised with the driver extracted |
-| Model against transistors, eight DC inputs (model_agreement) | at most 1 LSB | 1 | 1 | 1 | 1 | 1 | model and transistors, driver extracted |
+| Eight DC inputs within 2 LSB of the line through the end codes (conversion) | at most 2 LSB | 0.571 | 0.714 | 0.571 | 0.714 | 0.714 | transistors, driver extracted |
+| Driver settles within 1 LSB of a 2 V step into the DAC load (driver_settling) | at most 250 ns | 74.36 | 93.93 | 99.14 | 73.61 | 76.57 | driver extracted |
+| Driver phase margin with the DAC load (driver_phase_margin) | at least 55 deg | 62.32 | 63.4 | 63.13 | 60.91 | 60.18 | driver extracted |
+| Driver open-loop gain, output 0.1 to 2.4 V, at 2.7 V (driver_gain) | at least 66 dB | 79.62 | 74.17 | 83.82 | 81.89 | 68.38 | driver extracted |
+| Comparator resolves 1.2 mV from the logic's strobe edge, through its level shifter (comparator_resolve) | at most 30 ns | 1.868 | 2.918 | 2.391 | 1.292 | 2.049 | schematic |
+| Supply current of all blocks at 1 MS/s (supply_current) | at most 1 mA | 0.6115 |  |  |  |  | transistors, driver extracted, controller as kit cells |
+| Bias reaches its current after a supply ramp and after power-down (startup) | at most 10 us | 0.2116 | 0.2147 | 0.3233 | 0.2025 | 0.1594 | driver extracted |
+| Model SNDR, sine near 100 kHz, with capacitor mismatch (model_sndr) | at least 56 dB | 58.06 to 58.37 (5 samples) | 57.68 to 58.1 (5 samples) | 58.9 to 59.1 (5 samples) | 57.57 to 57.96 (5 samples) | 57 to 57.4 (5 samples) | model, blocks characterised with the driver extracted |
+| Model against transistors, eight DC inputs (model_agreement) | at most 1 LSB | 0 | 0 | 0 | 0 | 0 | model and transistors, driver extracted |
 | Self-checking logic bench around the model (logic_bench) | at most 0 | 0 |  |  |  |  | Icarus, RTL and synthesised netlist |
 | Reset test in Icarus, unknown outputs (logic_reset) | at most 0 | 0 |  |  |  |  | Icarus, RTL and synthesised netlist |
-| Worst setup and hold slack, slow and fast corners, 5% derate (logic_slack) | at least 0 ns | 0.0994 |  |  |  |  | OpenROAD, routed layout |
+| Worst setup and hold slack, slow and fast corners, 5% derate (logic_slack) | at least 0 ns | 0.0995 |  |  |  |  | OpenROAD, routed layout |
 | Routing violations of the logic (logic_route) | at most 0 | 0 |  |  |  |  | OpenROAD, routed layout |
-| Test mode: four forced codes flip within 1 LSB of their ideal edges (test_mode_edges) | at most 1 LSB (stretch) | 0.644 |  |  |  |  | transistors, driver extracted |
-| Model DNL over mismatch (model_dnl) | at most 0.5 LSB (stretch) | 0.5501 to 0.6775 (5 samples) | 0.6134 to 0.6717 (5 samples) | 0.5489 to 0.6768 (5 samples) | 0.5469 to 0.6765 (5 samples) | 0.6026 to 0.6784 (5 samples) | model, blocks characterised with the driver extracted |
-| Comparator resolves 1.2 mV 12 ns after deciding 0.6 V of the other sign (comparator_recovery) | at most 30 ns | 1.88 | 2.946 | 2.404 | 1.3 | 2.068 | schematic |
-| Taps in the middle of codes 256 and 768, where bit 8 follows a large bit-9 overdrive, within 2 LSB of the line through the end codes (conversion_beside_256_768) | at most 2 LSB | 0.389 | 0.389 | 0.389 | 0.389 | 0.617 | transistors, driver extracted |
-| Eight DC inputs within 2 LSB of the line through the end codes, 2 fixed-seed mismatch samples (conversion_mismatch) | at most 2 LSB | 1 to 1.286 (2 samples) |  |  |  |  | transistors, driver extracted |
-| Bend of the sampled top plate against the driver output, nine levels, from the line through the end levels (hold_step_bend) | at most 0.5 LSB (stretch) | 0.425 | 0.326 | 0.342 | 0.569 | 0.438 | driver extracted |
+| Test mode: four forced codes flip within 1 LSB of their ideal edges (test_mode_edges) | at most 1 LSB (stretch) | 0.374 |  |  |  |  | transistors, driver extracted |
+| Model DNL over mismatch (model_dnl) | at most 0.5 LSB (stretch) | 0.1065 to 0.2778 (5 samples) | 0.0739 to 0.2293 (5 samples) | 0.0704 to 0.2297 (5 samples) | 0.163 to 0.326 (5 samples) | 0.0977 to 0.2611 (5 samples) | model, blocks characterised with the driver extracted |
+| Comparator resolves 1.2 mV 12 ns after deciding 0.6 V of the other sign (comparator_recovery) | at most 30 ns | 1.883 | 2.948 | 2.405 | 1.302 | 2.072 | schematic |
+| Taps in the middle of codes 256 and 768, where bit 8 follows a large bit-9 overdrive, within 2 LSB of the line through the end codes (conversion_beside_256_768) | at most 2 LSB | 0.706 | 0.086 | 0.086 | 0.086 | 0.161 | transistors, driver extracted |
+| Eight DC inputs within 2 LSB of the line through the end codes, 2 fixed-seed mismatch samples (conversion_mismatch) | at most 2 LSB | 0.714 to 0.857 (2 samples) |  |  | 0.428 to 0.714 (2 samples) |  | transistors, driver extracted |
+| Bend of the sampled top plate against the driver output, nine levels, from the line through the end levels (hold_step_bend) | at most 0.5 LSB | 0.234 | 0.214 | 0.237 | 0.212 | 0.249 | driver extracted |
+| Droop of the held top plate over the ten bit cycles (625 ns), largest of nine levels (hold_droop) | at most 0.1 LSB |  | 0.0235 |  |  | 0.0153 | driver extracted |
+| Largest voltage at any instant between two of the gate, drain and source of any device of the sampling switch, over avdd, through a supply ramp, a power-down, the first closing after a long idle at each end of the range and whole sampling phases (switch_overstress) | at most 1 | 1 | 1 | 1 | 1 | 1 | driver extracted |
+| Largest resistance of the closed sampling switch, driver output 0.1 to 2.4 V (switch_ron) | at most 500 Ohm | 176.6 | 344.2 | 179.7 | 118.7 | 285.2 | driver extracted |
+| Largest deviation of the closed switch's resistance from its mid-range value, driver output 0.1 to 2.4 V (switch_ron_flatness) | at most 30 % | 9.81 | 15.84 | 14.16 | 7.1 | 13.57 | driver extracted |
 | DAC's own DNL from the cdac netlist's bit capacitances, 30 fixed-seed mismatch samples (dac_dnl) | at most 0.5 LSB | 0.0437 to 0.3639 (30 samples) |  |  |  |  | schematic |
 | A 0 V tap reads below the ideal code of the lowest in-range tap (0.125 V), so the scale clamps and never wraps (range_low_clamp) | at most 51 | 0 |  | 0 |  |  | transistors, driver extracted |
 | A 2.5 V tap reads above the ideal code of the highest in-range tap (2.375 V), so the scale clamps and never wraps (range_high_clamp) | at least 972 | 1023 |  | 1023 |  |  | transistors, driver extracted |
 | 1.1 V converted right after a 0 V tap, a 2.5 V tap, and a reset and a power-down in mid-conversion, against the first conversion of 1.1 V (range_recovery) | at most 1 LSB | 0 |  | 0 |  |  | transistors, driver extracted |
-| Driver phase margin with the DAC load, on the driver's extracted layout (driver_phase_margin) | at least 55 deg | 62.59 | 64.03 | 63.18 | 60.14 | 60.34 | driver extracted |
+| Largest distance from any part of N+ active outside NWell to a substrate tie (LU.b), driver layout (lu_b_tie_distance) | at most 20 um | 11.78 |  |  |  |  | drawn layout |
+| Edge pairs closer than the wide-line spaces of Metal1 to Metal5 and TopMetal2 allow, driver layout (wide_metal_spacing) | at most 0 | 0 |  |  |  |  | drawn layout |
+| First conversion after a long idle, top plate from 0 V and from 2.5 V, taps 0.125 and 2.375 V, against the undisturbed conversion that follows (range_after_idle) | at most 1 LSB | 0 |  | 0 |  |  | transistors, driver extracted |
+| Driver phase margin with the DAC load, on the driver's extracted layout (driver_phase_margin) | at least 55 deg | 62.32 | 63.4 | 63.13 | 60.91 | 60.18 | driver extracted |
 <!-- end of the corner table -->
 
 ## Model
@@ -214,16 +225,17 @@ Its noise comes from its own generator, seeded from the mismatch sample.
 
 | Parameter at tt, 5 samples (model bench, same CI run) | Value |
 |---|---|
-| Top-plate parasitic | 189.7 to 190.2 fF |
-| Comparator offset | -6.1 to +14.4 mV |
-| Comparator memory | -0.23 mV |
+| Top-plate parasitic | 187.2 to 187.7 fF |
+| Comparator offset | -6.2 to +14.2 mV |
+| Comparator memory | +0.08 to +0.10 mV |
 | Comparator noise (.noise estimate) | 314 to 319 uV rms |
-| Driver noise on the top plate (.noise estimate) | 526 to 533 uV rms |
+| Driver noise on the top plate (.noise estimate) | 529 to 535 uV rms |
 
 In the same CI run, the agree bench converts the eight taps on transistors (driver extracted)
-and in the model at each corner, with
-the model's noise left out because a transient run of the transistors has none. They differ by
-at most 1 LSB, and only at taps that lie within 0.4 LSB of a code edge.
+and in the model at each corner, with the model's noise left out because a transient run of
+the transistors has none. They give the same code at every tap and corner. The taps lie 0.03 to
+0.49 LSB from the model's nearest code edge (edge_lsb1 to edge_lsb8), so agreement is tested at
+taps both close to an edge and far from one.
 
 ## Controller
 
@@ -233,8 +245,8 @@ the RTL and once with the synthesised netlist, and checks every conversion's seq
 test mode, and reset and power-down in mid-conversion: 0 failures. The reset test with unknown
 inputs leaves 0 unknown outputs. The kit's OpenROAD flow routes the controller with no routing
 or antenna violation, and timed after routing at the slow (1.08 V, 125 C) and fast (1.32 V,
--40 C) corners with a 5% derate and OpenRCX parasitics, its worst slack is +0.099 ns (hold at
-the fast corner, which the flow repairs to its 0.1 ns margin). Setup slack is +1.23 ns at the
+-40 C) corners with a 5% derate and OpenRCX parasitics, its worst slack is +0.0995 ns (hold at
+the fast corner, which the flow repairs to its 0.1 ns margin). Setup slack is +1.24 ns at the
 slow corner.
 
 ## Driver
@@ -244,12 +256,12 @@ The driver alone, on its extracted layout with the DAC as its load, in the same 
 | Figure | tt | Range over the corners | Limit |
 |---|---|---|---|
 | Open-loop gain, out 0.1 to 2.4 V, avdd 2.7 V | 79.6 dB | 68.4 to 83.8 dB | 66 dB |
-| Phase margin, out 0.125, 1.25 and 2.375 V | 62.6 deg | 60.1 to 64.0 deg | 55 deg |
-| Loop crossing | 14.3 MHz | 11.0 to 18.0 MHz | none |
-| Settling of a 2 V step to 1 LSB at the top plate | 85.6 ns | 71.6 to 105.6 ns | 250 ns |
-| Slew rate | 63 V/us | 41.7 to 93.9 V/us | none |
+| Phase margin, out 0.125, 1.25 and 2.375 V, through the 332 Ohm feed resistor | 62.3 deg | 60.2 to 63.4 deg | 55 deg |
+| Loop crossing | 14.1 MHz | 10.9 to 17.7 MHz | none |
+| Settling of a 2 V step to 1 LSB at the top plate | 74.4 ns | 73.6 to 99.1 ns | 250 ns |
+| Slew rate | 62 V/us | 41.2 to 92.5 V/us | none |
 | Closed-loop gain error against -1 | -0.005% | -0.011 to -0.005% | none |
-| Output noise sampled on the top plate (.noise estimate) | 526 to 533 uV rms | 428 to 595 uV rms | none |
+| Output noise sampled on the top plate (.noise estimate) | 529 to 535 uV rms | 446 to 651 uV rms | none |
 
 The driver is drawn in 124.8 by 189.8 um (layout/driver.tcl): the NMOS devices and the
 resistors at the bottom inside a substrate ring, the input pair with its degeneration
