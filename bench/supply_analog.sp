@@ -41,8 +41,9 @@ xana avdd dvdd 0 vref tap sample strobe dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 
 * Start the comparator's output latch and the top plate as the convert deck does
 .ic v(xana.xcmp.q)=0 v(xana.top)=0
 
-* Solve with gear, KLU, reltol 1e-3 and steps of at most 2 ns. The convert deck's trapezoidal
-* rule rings in the currents of the capacitors, which this deck measures.
+* Solve with gear, KLU, reltol 1e-3 and steps of at most 2 ns. This deck measures currents,
+* and the convert deck's trapezoidal rule, which can ring in capacitor currents, was not tried
+* here.
 .options method=gear reltol=1e-3 klu
 .save i(vavdd) i(vdvdd) i(vref_pin) v(cmp) v(done)
 .tran 0.5n {first_sample + 1.75u} 0 2n

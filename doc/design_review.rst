@@ -333,7 +333,7 @@ eight other taps at ss_hot and ff_cold, eight taps around the major carry at tt,
 on transistors against the model at tt, two mismatch samples of the convert bench at ff_cold,
 and the model's DNL with noise on and off. The rows below are its findings (R6 to R11) and how
 they stand. Figures named "CI" come from the clean-clone CI run that the README's results
-table names; a hand run is named by its command.
+table names (2026-12-26); a hand run is named by its command.
 
 .. list-table::
    :header-rows: 1
@@ -445,7 +445,8 @@ concern work that is still to come, and each names the test that will cover it.
        long PMOS diode that keeps it from floating at the edges).
      - row switch_overstress at every corner, over supply ramp, power-down, the first closing
        after a long idle at each end of the range and whole sampling phases
-     - done
+     - done: 1.000 at every corner in CI (2026-12-26); the largest instant excess over avdd is
+       0.4 to 0.9 mV, below the figure's three decimals
    * - D4
      - The converter leaves the comparator 28.25 ns to resolve where its row allows 30 ns, so
        a drawn comparator resolving in 29 ns would pass its row and give missing codes.

@@ -219,7 +219,7 @@ parasitic included. The comparator decides on the top plate against vcm with its
 noise and a threshold shift by the sign of its last decision, both searched on the floating top
 plate behind the open switch with the DAC's last two bits moving, as in the converter. The model bench characterises
 these at each corner and sample through the same netlists as the transistor benches, in about
-1.5 CPU-minutes, runs a coherent sine of 409 cycles in 4096 samples in Icarus, and finds every
+two CPU-minutes, runs a coherent sine of 409 cycles in 4096 samples in Icarus, and finds every
 code-transition level of the noiseless model by a search per code, from which it takes the DNL.
 Its noise comes from its own generator, seeded from the mismatch sample.
 
