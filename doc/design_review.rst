@@ -81,7 +81,7 @@ the specification was eased for any of them.
        the testmode bench stays inside it, and reset and power-down leave sample high with
        D = 512.
      - testmode bench; reset and power-down checks in the controller's bench
-     - met: the testmode deck keeps the tap within 30 mV of each forced edge, and the controller's reset test shows sample high with D = 512 after reset and power-down (logic bench, signoff run, 2026-12-25, 0 unknown outputs). The datasheet states the window.
+     - met: the testmode deck keeps the tap within 30 mV of each forced edge, and the controller's reset test shows sample high with D = 512 after reset and power-down (logic bench, signoff run, 2026-12-25, 0 unknown outputs). The datasheet states the window. Since the bootstrapped switch, reset and power-down leave the switch open (sample low) with D = 512 instead, and the held top plate no longer follows the tap; the controller's bench checks that no DAC bit moves while it is open.
    * - 8
      - Against the literal ideal edges, a 5% top-plate parasitic puts code 128's flip 18 LSB
        away, so the stretch row could never pass as first written.
@@ -290,7 +290,8 @@ runs (signoff run, 2026-12-25, clean-clone CI) and from hand runs named in each 
      - low
      - none; the ramp stays at 16 a code, because the model rows run 25 times in CI.
      - stretch row model_dnl
-     - open: stretch row missed, printed.
+     - done by R7: the DNL now comes from the noiseless model's transition levels, 0.07 to
+       0.33 LSB over the corners and samples (CI, 2026-12-26).
    * - M5
      - At ff_cold four of the eight taps convert 1 LSB apart in the model and the transistors.
        The model's residue at those taps lies 0.07 to 0.39 LSB from a code edge. A hand run of
@@ -308,7 +309,8 @@ runs (signoff run, 2026-12-25, clean-clone CI) and from hand runs named in each 
        A trim search on a floating input behind the switch would measure the threshold as the
        converter sees it.
      - row model_agreement (agree bench) at every corner
-     - met at 1 LSB at every corner; the comparator's in-circuit threshold is not modelled.
+     - done by R9: the threshold is searched behind the switch; the model and the transistors
+       gave the same code at every tap and corner (CI, 2026-12-26).
    * - M6
      - The model's memory is a fixed shift by the sign of the previous decision, measured after
        0.6 V of overdrive. Most decisions follow a far smaller input, so the model overstates
@@ -316,7 +318,8 @@ runs (signoff run, 2026-12-25, clean-clone CI) and from hand runs named in each 
      - low
      - none; it errs on the safe side.
      - model bench
-     - accepted.
+     - superseded by R9: the memory is now measured behind the switch after the one-LSB step
+       that precedes the last decision (+0.03 to +0.17 mV over the corners, CI 2026-12-26).
    * - M7
      - The controller's hold slack at the fast corner after routing is 0.099 ns, set by the flow's
        hold margin of 0.1 ns, so it has almost no margin of its own.
