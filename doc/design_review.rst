@@ -496,8 +496,8 @@ the failure notes.
        top plate dips to -0.58 V for about 1.2 ns at tt, the open switch's junctions conduct,
        and the code of 2.375 V at ff_cold came out one low.
      - medium
-     - The bottom-plate driver's NMOS is half as wide as before, so a falling plate no
-       longer leads a rising one; the dip is -0.34 V at tt, and the convert bench's worst INL
+     - The bottom-plate driver's NMOS is half as wide as before, so a falling plate trails
+       a rising one more; the dip is -0.34 V at tt, and the convert bench's worst INL
        fell from 1.57 to 0.71 LSB over the corners.
      - rows conversion and conversion_mismatch
      - improved; a smaller dip remains

@@ -21,5 +21,5 @@ C {devices/lab_pin.sym} 20 30 0 0 {name=l5 lab=out}
 C {devices/lab_pin.sym} -20 60 0 0 {name=l6 lab=in}
 C {devices/lab_pin.sym} 20 90 0 0 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 20 60 0 0 {name=l8 lab=vss}
-T {full avdd gate drive; half the PMOS's strength, so a plate that falls} 50 50 0 0 0.2 0.2 {}
-T {never leads one that rises and the top plate stays above vss} 50 70 0 0 0.2 0.2 {}
+T {full avdd gate drive; 3 um, so a falling plate trails a rising one and the} 50 50 0 0 0.2 0.2 {}
+T {top plate dips less below vss at a trial (-0.34 V against -0.58 V with 6 um, tt)} 50 70 0 0 0.2 0.2 {}

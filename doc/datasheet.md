@@ -57,8 +57,8 @@ switch is open, so the gate sits about 0.9 avdd above the driver output whatever
 PMOS with its well on the boosted node carries the boost to the gate, and the gate discharges
 through a cascode whose lower node is held at avdd while the switch is closed. A 0.12 pF
 capacitor from gate to the boost capacitor's lower plate takes a share of the boost, so that
-no device sees more than avdd between any two of its gate, drain and source, even at the
-edges. Three RC delays in the cell order the edges: the lower plate joins the driver output
+no device sees more than avdd between any two of its gate, drain and source by more than
+0.9 mV, for an instant at an edge (switch bench, every corner). Three RC delays in the cell order the edges: the lower plate joins the driver output
 about 20 ns after the switch is told to close, so the gate never runs ahead of a top plate that
 starts at a rail after a long idle, and at opening the plate is cut from the driver before it
 falls. The driver feeds the switch through 332 Ohm of rppd, which holds the band in which the
@@ -88,7 +88,7 @@ each conversion.
 
 While pd is high the bias, the driver and the comparator draw no current, the controller is
 held in reset, and the sampling switch is open with its boost capacitor charged, so no device
-of the switch sees more than avdd (switch bench, which runs a power-down). After pd falls, the
+of the switch sees more than avdd by more than 0.9 mV (switch bench, which runs a power-down). After pd falls, the
 bias restarts and the driver output settles within 1 LSB in 0.21 to 0.34 us over the five corners (figure wake_us of the startup bench),
 and in at most 0.33 us at the twelve crossings of doc/crossings.md, which were run with the
 transmission gate and have not been run again with the bootstrapped switch. Hold start low for at

@@ -348,8 +348,7 @@ NMOS was as strong as its PMOS, so the top plate dipped to -0.58 V for about 1.2
 open switch and its junctions then conducted, and the plate gained charge: the code of
 2.375 V at ff_cold was one low and set the end-code line, and the convert bench gave 1.29 LSB
 at ff_cold, 1.57 LSB at ff_hot, and 2.0 LSB in one of four mismatch samples at ff_cold (seed
-101). The driver's NMOS is now half as wide (3 um), so a falling plate no longer leads a rising
-one: the dip is -0.34 V at tt (hand run of the convert deck, two conversions of 2.375 V), and
+101). The driver's NMOS is now half as wide (3 um), so a falling plate trails a rising one more: the dip is -0.34 V at tt (hand run of the convert deck, two conversions of 2.375 V), and
 `signoff sim signoff/adc.toml convert` gave 0.57 (tt), 0.71 (ss_hot), 0.57 (ss_cold), 0.71
 (ff_cold) and 0.71 LSB (ff_hot), 0.71 and 0.86 LSB in the two samples at tt, and 0.71 to
 1.29 LSB over four samples at ff_cold (`--samples 4 --seed 101`). The dip is smaller, not gone.
